@@ -1,0 +1,57 @@
+SIGNOFF  ?= signoff
+CORNER   ?= tt
+VENV     := build/venv
+
+# TDC ring stages, as drawn in cells/tick_tdc.spice
+RING_STAGES := 9
+export RING_STAGES
+
+# benches and post scripts call python3, which is the project's own environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python
+
+include mk/rtl.mk
+
+.PHONY: all setup test pytest main signoff tables plots clean clean-rtl
+
+all: setup rtl
+
+# SET-UP
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+# TESTS
+test: setup rtl rtl-bench rtl-synth
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB
+# 96 bit cycles of the whole circuit at one corner, then the per-bit table
+main: setup rtl
+	$(SIGNOFF) sim signoff/tick.toml main --corner $(CORNER)
+	@cat build/signoff/tick.sim.main/spec/main/$(CORNER)/bits.txt
+
+# SIGN-OFF
+signoff: setup rtl
+	$(SIGNOFF) run signoff/tick.toml
+
+# SIZING TABLES
+# The plots need matplotlib (requirements-plot.txt), which the tests do not.
+tables:
+	mkdir -p build/tables
+	cp benches/table_gmid.inc build/tables/
+	cd build/tables && ngspice -b $(CURDIR)/benches/table_gmid_tt.sp > table_gmid_tt.log
+	cd build/tables && ngspice -b $(CURDIR)/benches/table_gmid_ss_cold.sp > table_gmid_ss_cold.log
+
+plots: tables
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plot.txt
+	$(PYTHON) benches/plot_gmid.py doc/table_gmid.png
+
+clean-rtl:
+	rm -rf $(RTL_BUILD)
+
+clean:
+	rm -rf build

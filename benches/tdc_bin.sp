@@ -1,0 +1,94 @@
+TDC bin from a free-running lap, and the decoded code with stop swept over two ring periods
+* The first run measures the ring period (lap). The sweep then places stop 2 to 4 laps after start in quarter-bin
+* steps, one step a cycle: each stop pulse comes a quarter bin later in its cycle than the one before.
+* KLU solves this deck about a quarter faster than the default sparse solver
+.option klu
+.param lap=1.5n
+.param steps=144
+.param t_clear={2*lap+1n}
+.param t_start={t_clear+0.8n}
+.param settle={lap+1n}
+.param cycle={t_start+4*lap+settle}
+
+* SUPPLY AND DRIVERS
+Vdd vdd 0 {vdd}
+Vstart start_in 0 pulse(0 {vdd} {t_start} 100p 100p {cycle-t_start} {cycle})
+Vstop stop_in 0 pulse(0 {vdd} {t_start+2*lap} 100p 100p {2*lap+settle+0.4n} {cycle+lap/72})
+Vclr clr_in 0 pulse(0 {vdd} {t_clear} 100p 100p 0.3n {cycle})
+Xbstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
+Xbstop stop_in 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
+Xbclr clr_in 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
+
+* DEVICE
+Xdut vdd 0 start stop clr fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ coarse_a5 coarse_a4 coarse_a3 coarse_a2 coarse_a1 coarse_a0 coarse_b5 coarse_b4 coarse_b3 coarse_b2 coarse_b1 coarse_b0 done
++ tick_tdc
+
+* OUTPUT LOADS
+* one unit MIM a pin, about a flop input
+XCf0 fine0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCf1 fine1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCf2 fine2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCf3 fine3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCf4 fine4 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCf5 fine5 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCf6 fine6 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCf7 fine7 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCf8 fine8 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCa0 coarse_a0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCa1 coarse_a1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCa2 coarse_a2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCa3 coarse_a3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCa4 coarse_a4 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCa5 coarse_a5 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCb0 coarse_b0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCb1 coarse_b1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCb2 coarse_b2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCb3 coarse_b3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCb4 coarse_b4 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCb5 coarse_b5 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCdone done 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* FREE-RUNNING LAP
+* rising crossings of tap 0 from 0.5 ns after start to the first stop, interpolated between samples
+save v(xdut.x0) v(vdd)
+tran 10p 7.8n 0 10p
+let vh = 0.5*v(vdd)
+let n = length(time)
+let v0 = v(xdut.x0)[0,n-2]
+let v1 = v(xdut.x0)[1,n-1]
+let t0 = time[0,n-2]
+let t1 = time[1,n-1]
+let up = (v0 lt vh[0,n-2]) * (v1 ge vh[0,n-2]) * (t0 gt 5.3n)
+let slope = up*(v1 - v0) + (1 - up)
+let cross = t0 + (vh[0,n-2] - v0)*(t1 - t0)/slope
+let first = vecmin(up*cross + (1 - up))
+let last = vecmax(up*cross)
+let laps = mean(up)*length(up) - 1
+let period = (last - first)/laps
+let bin_ps = 1e12*period/18
+let range_ns = 1e9*64*period
+echo "bin_ps = $&bin_ps"
+echo "range_ns = $&range_ns"
+
+* STOP SWEEP
+* 16N steps, read once a cycle just before start falls
+alterparam lap = $&period
+reset
+let cycle = 7*period + 2.8e-9
+let stop_time = 144*cycle + 0.05e-9
+save v(vdd) v(done) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
++ v(coarse_a0) v(coarse_a1) v(coarse_a2) v(coarse_a3) v(coarse_a4) v(coarse_a5)
++ v(coarse_b0) v(coarse_b1) v(coarse_b2) v(coarse_b3) v(coarse_b4) v(coarse_b5)
+tran $&cycle $&stop_time
+linearize
+wrdata tdc_sweep.txt v(vdd) v(done) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
++ v(coarse_a0) v(coarse_a1) v(coarse_a2) v(coarse_a3) v(coarse_a4) v(coarse_a5)
++ v(coarse_b0) v(coarse_b1) v(coarse_b2) v(coarse_b3) v(coarse_b4) v(coarse_b5)
+.endc
+.end

@@ -1,0 +1,97 @@
+* tick_core
+* q and qb are ports only so that a testbench can reach the latch nodes.
+* The model tick_logic (d_cosim) is defined by the deck that includes this file.
+.subckt tick_core vdd vss clk q qb
+
+* ANALOG BLOCKS
+Xdiv vdd vss vref tap_lo tap_hi tick_divider
+Xinjq vdd vss vref tap_lo tap_hi q eq inj code7 code6 code5 code4 code3 code2 code1 code0 tick_inject
+Xinjqb vdd vss vref tap_lo tap_hi qb eq inj code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 tick_inject
+Xlatch vdd vss vref q qb eq bias start tick_latch
+Xdet vdd vss q qb stop bit tick_detect
+Xtdc vdd vss start stop clr fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ coarse_a5 coarse_a4 coarse_a3 coarse_a2 coarse_a1 coarse_a0 coarse_b5 coarse_b4 coarse_b3 coarse_b2 coarse_b1 coarse_b0
++ done tick_tdc
+
+* CLOCK INPUT
+Xclk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2
+
+* WIRE LOADS
+* met1/met2 at about 0.12 fF/um with fringe, lengths from the planned floorplan
+* latch nodes: 25 um each from the latch to the series capacitor and the detector, kept equal
+Cw_q q vss 3f
+Cw_qb qb vss 3f
+* taps and vref: about 80 um across both arrays
+Cw_tap_lo tap_lo vss 10f
+Cw_tap_hi tap_hi vss 10f
+Cw_vref vref vss 10f
+* phases: about 100 um from the logic to the latch, both arrays and the TDC
+Cw_eq eq vss 12f
+Cw_bias bias vss 6f
+Cw_start start vss 12f
+Cw_inj inj vss 10f
+Cw_clr clr vss 6f
+* detector to TDC: 40 um
+Cw_stop stop vss 5f
+Cw_bit bit vss 5f
+* code buses: 50 um a bit to each array
+Cw_code7 code7 vss 6f
+Cw_code6 code6 vss 6f
+Cw_code5 code5 vss 6f
+Cw_code4 code4 vss 6f
+Cw_code3 code3 vss 6f
+Cw_code2 code2 vss 6f
+Cw_code1 code1 vss 6f
+Cw_code0 code0 vss 6f
+Cw_code_b7 code_b7 vss 6f
+Cw_code_b6 code_b6 vss 6f
+Cw_code_b5 code_b5 vss 6f
+Cw_code_b4 code_b4 vss 6f
+Cw_code_b3 code_b3 vss 6f
+Cw_code_b2 code_b2 vss 6f
+Cw_code_b1 code_b1 vss 6f
+Cw_code_b0 code_b0 vss 6f
+* TDC results to the logic: 60 um each plus a flop input
+Cw_fine8 fine8 vss 9f
+Cw_fine7 fine7 vss 9f
+Cw_fine6 fine6 vss 9f
+Cw_fine5 fine5 vss 9f
+Cw_fine4 fine4 vss 9f
+Cw_fine3 fine3 vss 9f
+Cw_fine2 fine2 vss 9f
+Cw_fine1 fine1 vss 9f
+Cw_fine0 fine0 vss 9f
+Cw_coarse_a5 coarse_a5 vss 9f
+Cw_coarse_a4 coarse_a4 vss 9f
+Cw_coarse_a3 coarse_a3 vss 9f
+Cw_coarse_a2 coarse_a2 vss 9f
+Cw_coarse_a1 coarse_a1 vss 9f
+Cw_coarse_a0 coarse_a0 vss 9f
+Cw_coarse_b5 coarse_b5 vss 9f
+Cw_coarse_b4 coarse_b4 vss 9f
+Cw_coarse_b3 coarse_b3 vss 9f
+Cw_coarse_b2 coarse_b2 vss 9f
+Cw_coarse_b1 coarse_b1 vss 9f
+Cw_coarse_b0 coarse_b0 vss 9f
+Cw_done done vss 9f
+Cw_clk clk_buf vss 15f
+
+* LOGIC
+* Inputs and outputs are one vector each, highest bit first.
+Asense [clk_buf fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ coarse_a5 coarse_a4 coarse_a3 coarse_a2 coarse_a1 coarse_a0
++ coarse_b5 coarse_b4 coarse_b3 coarse_b2 coarse_b1 coarse_b0 done bit]
++ [d_clk d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
++ d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_done d_bit] sense
+Alogic [d_clk d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
++ d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_done d_bit]
++ [d_eq d_bias d_start d_inj d_clr d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_cb7 d_cb6 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0] tick_logic
+Adrive [d_eq d_bias d_start d_inj d_clr d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_cb7 d_cb6 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0]
++ [eq bias start inj clr code7 code6 code5 code4 code3 code2 code1 code0
++ code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0] drive
+.model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+* 100 ps edges into the blocks' own kit-cell drivers
+.model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.ends tick_core

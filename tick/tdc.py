@@ -1,0 +1,161 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+RECORD = "tdc_sweep.txt"
+COARSE_BITS = 6
+STEPS_PER_STAGE = 16  # two ring periods in quarter bins
+UNRESOLVED = (0.25, 0.75)  # of vdd; an output between these at the read is not a logic level
+
+
+def decode(fine_bits, a, b, n):
+    """Start-to-stop time in bins from the fine code (fine[0] first) and the two lap counts."""
+    if n < 3 or n % 2 == 0:
+        raise ValueError(f"the ring needs an odd number of stages, got {n}")
+    if len(fine_bits) != n:
+        raise ValueError(f"expected {n} fine bits, got {len(fine_bits)}")
+    if any(bit not in (0, 1) for bit in fine_bits):
+        raise ValueError(f"fine bits must be 0 or 1: {list(fine_bits)}")
+    for name, count in (("a", a), ("b", b)):
+        if not 0 <= count < 1 << COARSE_BITS:
+            raise ValueError(f"count {name} = {count} is outside {COARSE_BITS} bits")
+
+    ones = sum(fine_bits)
+    if fine_bits[0]:
+        position = ones
+    else:
+        position = 0 if ones == 0 else 2 * n - ones
+    distance = (position - 1) % (2 * n)
+
+    # Counter A steps at position 1 of a lap and B at position N+1; use the one whose step is farther away.
+    if n <= 2 * distance < 3 * n:
+        return 2 * n * (a - 1) + position
+    if position <= n:
+        return 2 * n * b + position
+    return 2 * n * (b - 1) + position
+
+
+# SWEEP RECORD
+
+def _column_names(header):
+    names = []
+    for word in header:
+        name = word.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    return names
+
+
+def read_sweep(path):
+    """Steps of the sweep as (fine bits, a, b, done), from the voltages read once a step.
+
+    The first row is the state before the first step and is left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no sweep record {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path} holds no steps")
+    names = _column_names(lines[0])
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a column name repeats")
+    column = {name: index for index, name in enumerate(names)}
+
+    n = sum(1 for name in names if name.startswith("fine"))
+    expected = ["time", "vdd", "done"] + [f"fine{k}" for k in range(n)]
+    expected += [f"coarse_{side}{k}" for side in "ab" for k in range(COARSE_BITS)]
+    missing = [name for name in expected if name not in column]
+    if missing or len(names) != len(expected):
+        raise ValueError(f"{path}: expected the columns {' '.join(expected)}, got {' '.join(names)}")
+    if n < 3 or n % 2 == 0:
+        raise ValueError(f"{path}: {n} fine columns, the ring needs an odd number of at least 3")
+    if len(lines) - 2 != STEPS_PER_STAGE * n:
+        raise ValueError(f"{path} holds {len(lines) - 2} steps, expected {STEPS_PER_STAGE * n}")
+
+    steps = []
+    last_time = -math.inf
+    for number, fields in enumerate(lines[1:]):
+        if len(fields) != len(names):
+            raise ValueError(f"{path}: row {number} has {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise ValueError(f"{path}: row {number} is not numeric: {' '.join(fields)}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}: row {number} is not finite")
+        if values[column["time"]] <= last_time:
+            raise ValueError(f"{path}: row {number} does not follow the one before in time")
+        last_time = values[column["time"]]
+        if number == 0:
+            continue
+
+        vdd = values[column["vdd"]]
+        if vdd <= 0:
+            raise ValueError(f"{path}: row {number} has a supply of {vdd:g} V")
+
+        def level(name):
+            share = values[column[name]] / vdd
+            if UNRESOLVED[0] < share < UNRESOLVED[1]:
+                raise ValueError(f"{path}: row {number}: {name} reads {share:.2f} vdd, neither low nor high")
+            return int(share >= 0.5)
+
+        fine = [level(f"fine{k}") for k in range(n)]
+        a = sum(level(f"coarse_a{k}") << k for k in range(COARSE_BITS))
+        b = sum(level(f"coarse_b{k}") << k for k in range(COARSE_BITS))
+        steps.append((fine, a, b, level("done")))
+    return steps
+
+
+# FIGURES
+
+def monotonic_error(codes):
+    """Largest drop from any code to any later one, 0 when the codes never go back."""
+    if not codes:
+        raise ValueError("no codes to compare")
+    worst, highest = 0, codes[0]
+    for code in codes[1:]:
+        worst = max(worst, highest - code)
+        highest = max(highest, code)
+    return worst
+
+
+def figures(steps):
+    if not steps:
+        raise ValueError("no steps to decode")
+    n = len(steps[0][0])
+    low = [number for number, step in enumerate(steps) if not step[3]]
+    if low:
+        raise ValueError(f"done is low at step {low[0]} ({len(low)} steps in all)")
+    codes = [decode(fine, a, b, n) for fine, a, b, _ in steps]
+    # Two periods are 4N bins, so a stuck or dead TDC shows as a short span rather than as zero error.
+    span = max(codes) - min(codes)
+    if span < 3 * n:
+        raise ValueError(f"the codes span {span} bins, short of the {4 * n} that two ring periods give")
+    return {"monotonic_error_units": monotonic_error(codes), "decoded_steps": len(codes)}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = Path(argv[0])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("error: SIGNOFF_DIR is not set and no record was named", file=sys.stderr)
+            return 2
+        path = Path(folder) / RECORD
+    try:
+        results = figures(read_sweep(path))
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
