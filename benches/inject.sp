@@ -19,25 +19,26 @@ Xbbias bias_in 0 0 vdd vdd bias sky130_fd_sc_hd__buf_1
 Xbstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
 
 * CODE
-* Bit i is a square wave of period 2^(i+1) cycles that moves with eq's rise, while inj falls, so the code
-* counts up once a cycle after the first. Each line has its own source and series resistor, ~code
-* included. The 5 kohm resistors save the simulation 16 kit gates that only drive inputs.
-Vc0 code0_in 0 pwl(0 0 0.1n 0 {1*period} 0 {1*period+0.1n} {vdd} {2*period} {vdd} {2*period+0.1n} 0) r=0.1n td={period}
-Vc1 code1_in 0 pwl(0 0 0.1n 0 {2*period} 0 {2*period+0.1n} {vdd} {4*period} {vdd} {4*period+0.1n} 0) r=0.1n td={period}
-Vc2 code2_in 0 pwl(0 0 0.1n 0 {4*period} 0 {4*period+0.1n} {vdd} {8*period} {vdd} {8*period+0.1n} 0) r=0.1n td={period}
-Vc3 code3_in 0 pwl(0 0 0.1n 0 {8*period} 0 {8*period+0.1n} {vdd} {16*period} {vdd} {16*period+0.1n} 0) r=0.1n td={period}
-Vc4 code4_in 0 pwl(0 0 0.1n 0 {16*period} 0 {16*period+0.1n} {vdd} {32*period} {vdd} {32*period+0.1n} 0) r=0.1n td={period}
-Vc5 code5_in 0 pwl(0 0 0.1n 0 {32*period} 0 {32*period+0.1n} {vdd} {64*period} {vdd} {64*period+0.1n} 0) r=0.1n td={period}
-Vc6 code6_in 0 pwl(0 0 0.1n 0 {64*period} 0 {64*period+0.1n} {vdd} {128*period} {vdd} {128*period+0.1n} 0) r=0.1n td={period}
-Vc7 code7_in 0 pwl(0 0 0.1n 0 {128*period} 0 {128*period+0.1n} {vdd} {256*period} {vdd} {256*period+0.1n} 0) r=0.1n td={period}
-Vcb0 code_b0_in 0 pwl(0 {vdd} 0.1n {vdd} {1*period} {vdd} {1*period+0.1n} 0 {2*period} 0 {2*period+0.1n} {vdd}) r=0.1n td={period}
-Vcb1 code_b1_in 0 pwl(0 {vdd} 0.1n {vdd} {2*period} {vdd} {2*period+0.1n} 0 {4*period} 0 {4*period+0.1n} {vdd}) r=0.1n td={period}
-Vcb2 code_b2_in 0 pwl(0 {vdd} 0.1n {vdd} {4*period} {vdd} {4*period+0.1n} 0 {8*period} 0 {8*period+0.1n} {vdd}) r=0.1n td={period}
-Vcb3 code_b3_in 0 pwl(0 {vdd} 0.1n {vdd} {8*period} {vdd} {8*period+0.1n} 0 {16*period} 0 {16*period+0.1n} {vdd}) r=0.1n td={period}
-Vcb4 code_b4_in 0 pwl(0 {vdd} 0.1n {vdd} {16*period} {vdd} {16*period+0.1n} 0 {32*period} 0 {32*period+0.1n} {vdd}) r=0.1n td={period}
-Vcb5 code_b5_in 0 pwl(0 {vdd} 0.1n {vdd} {32*period} {vdd} {32*period+0.1n} 0 {64*period} 0 {64*period+0.1n} {vdd}) r=0.1n td={period}
-Vcb6 code_b6_in 0 pwl(0 {vdd} 0.1n {vdd} {64*period} {vdd} {64*period+0.1n} 0 {128*period} 0 {128*period+0.1n} {vdd}) r=0.1n td={period}
-Vcb7 code_b7_in 0 pwl(0 {vdd} 0.1n {vdd} {128*period} {vdd} {128*period+0.1n} 0 {256*period} 0 {256*period+0.1n} {vdd}) r=0.1n td={period}
+* Bit i is a square wave of period 2^(i+1) cycles, so the code counts up once a cycle after the first.
+* It moves 1 ns after eq rises, once inj has fallen inside the block, so no select line glitches.
+* Each line, ~code included, has its own source and a 5 kohm series resistor, which saves the
+* simulation 16 kit gates that would only drive inputs.
+Vc0 code0_in 0 pwl(0 0 1.1n 0 {1*period+1n} 0 {1*period+1.1n} {vdd} {2*period+1n} {vdd} {2*period+1.1n} 0) r=1.1n td={period}
+Vc1 code1_in 0 pwl(0 0 1.1n 0 {2*period+1n} 0 {2*period+1.1n} {vdd} {4*period+1n} {vdd} {4*period+1.1n} 0) r=1.1n td={period}
+Vc2 code2_in 0 pwl(0 0 1.1n 0 {4*period+1n} 0 {4*period+1.1n} {vdd} {8*period+1n} {vdd} {8*period+1.1n} 0) r=1.1n td={period}
+Vc3 code3_in 0 pwl(0 0 1.1n 0 {8*period+1n} 0 {8*period+1.1n} {vdd} {16*period+1n} {vdd} {16*period+1.1n} 0) r=1.1n td={period}
+Vc4 code4_in 0 pwl(0 0 1.1n 0 {16*period+1n} 0 {16*period+1.1n} {vdd} {32*period+1n} {vdd} {32*period+1.1n} 0) r=1.1n td={period}
+Vc5 code5_in 0 pwl(0 0 1.1n 0 {32*period+1n} 0 {32*period+1.1n} {vdd} {64*period+1n} {vdd} {64*period+1.1n} 0) r=1.1n td={period}
+Vc6 code6_in 0 pwl(0 0 1.1n 0 {64*period+1n} 0 {64*period+1.1n} {vdd} {128*period+1n} {vdd} {128*period+1.1n} 0) r=1.1n td={period}
+Vc7 code7_in 0 pwl(0 0 1.1n 0 {128*period+1n} 0 {128*period+1.1n} {vdd} {256*period+1n} {vdd} {256*period+1.1n} 0) r=1.1n td={period}
+Vcb0 code_b0_in 0 pwl(0 {vdd} 1.1n {vdd} {1*period+1n} {vdd} {1*period+1.1n} 0 {2*period+1n} 0 {2*period+1.1n} {vdd}) r=1.1n td={period}
+Vcb1 code_b1_in 0 pwl(0 {vdd} 1.1n {vdd} {2*period+1n} {vdd} {2*period+1.1n} 0 {4*period+1n} 0 {4*period+1.1n} {vdd}) r=1.1n td={period}
+Vcb2 code_b2_in 0 pwl(0 {vdd} 1.1n {vdd} {4*period+1n} {vdd} {4*period+1.1n} 0 {8*period+1n} 0 {8*period+1.1n} {vdd}) r=1.1n td={period}
+Vcb3 code_b3_in 0 pwl(0 {vdd} 1.1n {vdd} {8*period+1n} {vdd} {8*period+1.1n} 0 {16*period+1n} 0 {16*period+1.1n} {vdd}) r=1.1n td={period}
+Vcb4 code_b4_in 0 pwl(0 {vdd} 1.1n {vdd} {16*period+1n} {vdd} {16*period+1.1n} 0 {32*period+1n} 0 {32*period+1.1n} {vdd}) r=1.1n td={period}
+Vcb5 code_b5_in 0 pwl(0 {vdd} 1.1n {vdd} {32*period+1n} {vdd} {32*period+1.1n} 0 {64*period+1n} 0 {64*period+1.1n} {vdd}) r=1.1n td={period}
+Vcb6 code_b6_in 0 pwl(0 {vdd} 1.1n {vdd} {64*period+1n} {vdd} {64*period+1.1n} 0 {128*period+1n} 0 {128*period+1.1n} {vdd}) r=1.1n td={period}
+Vcb7 code_b7_in 0 pwl(0 {vdd} 1.1n {vdd} {128*period+1n} {vdd} {128*period+1.1n} 0 {256*period+1n} 0 {256*period+1.1n} {vdd}) r=1.1n td={period}
 XRc0 code0_in code0 0 sky130_fd_pr__res_high_po w=0.35 l=4
 XRc1 code1_in code1 0 sky130_fd_pr__res_high_po w=0.35 l=4
 XRc2 code2_in code2 0 sky130_fd_pr__res_high_po w=0.35 l=4
@@ -65,7 +66,10 @@ Xdetect vdd 0 q qb stop bit tick_detect
 .control
 set num_threads=1
 save q qb tap_hi tap_lo
-tran 0.5n 10.28u 0 10n
+
+* The step is held to 0.5 ns. Longer steps leave a false overshoot of up to 1% in the recovery of the
+* taps and errors near a microvolt in Vd.
+tran 0.5n 10.28u 0 0.5n
 
 * SAMPLES
 * Code k owns the cycle that starts at index 80(k+1) of the 0.5 ns grid. Vd and the tap difference are

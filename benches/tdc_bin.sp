@@ -1,20 +1,23 @@
 TDC bin from a free-running lap, and the decoded code with stop swept over two ring periods
-* The first run measures the ring period (lap). The sweep then places stop 2 to 4 laps after start in quarter-bin
-* steps, one step a cycle: each stop pulse comes a quarter bin later in its cycle than the one before.
 * KLU solves this deck about a quarter faster than the default sparse solver
 .option klu
+
+* CYCLE TIMING
+* lap is the ring period, set from the first run before the sweep
 .param lap=1.5n
-.param steps=144
 .param t_clear={2*lap+1n}
-.param t_start={t_clear+0.8n}
+.param t_start={t_clear+1.5n}
 .param settle={lap+1n}
 .param cycle={t_start+4*lap+settle}
 
 * SUPPLY AND DRIVERS
 Vdd vdd 0 {vdd}
+* stop repeats a quarter bin (lap/72) slower than start, so each cycle places it a quarter bin later, from 2 to 4
+* laps after start. It falls early in the next cycle, before clr, because a stop falling after the clear would
+* clock counter B.
 Vstart start_in 0 pulse(0 {vdd} {t_start} 100p 100p {cycle-t_start} {cycle})
 Vstop stop_in 0 pulse(0 {vdd} {t_start+2*lap} 100p 100p {2*lap+settle+0.4n} {cycle+lap/72})
-Vclr clr_in 0 pulse(0 {vdd} {t_clear} 100p 100p 0.3n {cycle})
+Vclr clr_in 0 pulse(0 {vdd} {t_clear} 100p 100p 1n {cycle})
 Xbstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 Xbstop stop_in 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
 Xbclr clr_in 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
@@ -57,14 +60,14 @@ set wr_vecnames
 * FREE-RUNNING LAP
 * rising crossings of tap 0 from 0.5 ns after start to the first stop, interpolated between samples
 save v(xdut.x0) v(vdd)
-tran 10p 7.8n 0 10p
+tran 10p 8.5n 0 10p
 let vh = 0.5*v(vdd)
 let n = length(time)
 let v0 = v(xdut.x0)[0,n-2]
 let v1 = v(xdut.x0)[1,n-1]
 let t0 = time[0,n-2]
 let t1 = time[1,n-1]
-let up = (v0 lt vh[0,n-2]) * (v1 ge vh[0,n-2]) * (t0 gt 5.3n)
+let up = (v0 lt vh[0,n-2]) * (v1 ge vh[0,n-2]) * (t0 gt 6n)
 let slope = up*(v1 - v0) + (1 - up)
 let cross = t0 + (vh[0,n-2] - v0)*(t1 - t0)/slope
 let first = vecmin(up*cross + (1 - up))
@@ -77,10 +80,10 @@ echo "bin_ps = $&bin_ps"
 echo "range_ns = $&range_ns"
 
 * STOP SWEEP
-* 16N steps, read once a cycle just before start falls
+* 16N steps, read once a cycle just before start falls; cycle here is the .param cycle at the measured lap
 alterparam lap = $&period
 reset
-let cycle = 7*period + 2.8e-9
+let cycle = 7*period + 3.5e-9
 let stop_time = 144*cycle + 0.05e-9
 save v(vdd) v(done) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
 + v(coarse_a0) v(coarse_a1) v(coarse_a2) v(coarse_a3) v(coarse_a4) v(coarse_a5)

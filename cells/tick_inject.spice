@@ -24,7 +24,7 @@ Xeqd eq_b vss vss vdd vdd eq_d sky130_fd_sc_hd__inv_1
 
 * BOTTOM-PLATE SWITCHES
 * Low-Vt transmission gates, because standard-Vt gates reach megohms at mid-rail at ss, 1.62 V, -40 C.
-* Widths follow the group's capacitance down to bit 4, so every group settles within about 1 ns.
+* Widths follow the group's capacitance down to bit 4, so every group settles within about 2 ns at ss, -40 C.
 * bit 7: 12 um for 128 units
 XMhn7 bot7 sel7 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMhp7 bot7 sel_b7 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -45,22 +45,22 @@ XMhn4 bot4 sel4 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=
 XMhp4 bot4 sel_b4 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMln4 bot4 sel_b4 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMlp4 bot4 sel4 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* bit 3: 0.75 um, well inside 1 ns
+* bit 3: 0.75 um, well inside 2 ns
 XMhn3 bot3 sel3 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMhp3 bot3 sel_b3 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMln3 bot3 sel_b3 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMlp3 bot3 sel3 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* bit 2: 0.75 um, well inside 1 ns
+* bit 2: 0.75 um, well inside 2 ns
 XMhn2 bot2 sel2 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMhp2 bot2 sel_b2 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMln2 bot2 sel_b2 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMlp2 bot2 sel2 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* bit 1: 0.75 um, well inside 1 ns
+* bit 1: 0.75 um, well inside 2 ns
 XMhn1 bot1 sel1 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMhp1 bot1 sel_b1 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMln1 bot1 sel_b1 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMlp1 bot1 sel1 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* bit 0: 0.75 um, well inside 1 ns
+* bit 0: 0.75 um, well inside 2 ns
 XMhn0 bot0 sel0 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMhp0 bot0 sel_b0 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMln0 bot0 sel_b0 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
@@ -73,8 +73,8 @@ XMrn f eq_d vref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=1
 XMrp f eq_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SERIES COUPLING CAPACITOR
-* 30 fF is above the collapsed latch's own node capacitance (about 22 fF), so the coupling ratio sits
-* near 0.58 and moves less with the cap corner than it would at 0.5.
+* 30 fF is above the node capacitance of the collapsed latch and the detector (about 20 fF), so the
+* coupling ratio sits near 0.6 and moves less with the cap corner than it would at 0.5.
 * The bottom plate goes on f, so its parasitic loads f and not q.
 XCs out f sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
 

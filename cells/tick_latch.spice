@@ -3,8 +3,8 @@
 
 * CROSS-COUPLED PAIR
 * low-Vt devices, because at ss_cold the regular pfet is nearly off with vdd/2 on its gate
-* 0.5 um2 nfet and 2.1 um2 pfet a side set the offset sigma near 5 mV
-* pfet 3x nfet puts V_M near vdd/2, where both nodes sit at release
+* 0.75 um2 nfet and 2.8 um2 pfet gate a side set the offset sigma near 5 mV
+* pfet 2.7x nfet puts V_M near vdd/2, where both nodes sit at release
 XMn1 q qb vssx vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMp1 q qb vddx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMn2 qb q vssx vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -16,20 +16,21 @@ XMhead vddx en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 XMfoot vssx en_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RAIL COLLAPSE TO VREF
-* the rails only need to reach vref within the 20 ns reset phase
-XMcn1 vddx bias_int vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcp1 vddx bias_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcn2 vssx bias_int vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcp2 vssx bias_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low-Vt gates: at ss_cold standard-Vt ones are nearly off with vref on both sides
+XMcn1 vddx bias_int vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp1 vddx bias_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn2 vssx bias_int vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp2 vssx bias_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * EQUALISER
-* minimum transmission gates, so their charge and kT/C stay small against 60 fF
-XMen1 q eq_int qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMep1 q eq_b qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMen2 q eq_int vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMep2 q eq_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMen3 qb eq_int vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMep3 qb eq_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* low-Vt gates take q-qb from a full swing back under 1 uV in the 20 ns reset at ss_cold,
+* so no bit carries into the next; 1 um keeps their charge small against 60 fF
+XMen1 q eq_int qb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMep1 q eq_b qb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen2 q eq_int vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMep2 q eq_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen3 qb eq_int vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMep3 qb eq_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT DRIVERS
 Xbias bias vss vss vdd vdd bias_int sky130_fd_sc_hd__buf_2

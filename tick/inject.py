@@ -53,7 +53,7 @@ def dnl(differential):
 
 
 def tap_error(tap_start, tap_final):
-    """Worst shortfall of the tap difference at start against its final value, as a fraction of it."""
+    """Worst distance of the tap difference at start from its final value, as a fraction of that value."""
     worst = 0.0
     for early, late in zip(tap_start, tap_final):
         if late <= 0:

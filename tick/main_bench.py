@@ -57,8 +57,8 @@ echo "noise_coupling = $&coupling"
 
 # WHOLE CIRCUIT
 MAIN_DECK = """
-* KLU and a 2 ns step ceiling: the run is long and mostly idle between clock edges
-.options klu
+* trapezoidal steps, KLU and a 2 ns step ceiling: the run is long and mostly idle between clock edges
+.options method=trap klu
 .model tick_logic d_cosim simulation="ivlng" sim_args=["tick_main"] delay=100p
 Vdd vdd 0 {vdd}
 * clock through a kit resistor, 100 ps edges
@@ -91,9 +91,11 @@ def noise_waves(sigma, coupling, bits, seed=NOISE_SEED):
     positive, negative = ["0 0"], ["0 0"]
     for index, amplitude in enumerate(drive):
         start = FIRST_RESET_NS + BIT_NS * index
-        for at, level in ((start + 25.0, amplitude / 2), (start + BIT_NS + 5.0, 0.0)):
-            positive += [f"{at - 0.1:.1f}n {positive[-1].split()[1]}", f"{at:.1f}n {level:.6g}"]
-            negative += [f"{at - 0.1:.1f}n {negative[-1].split()[1]}", f"{at:.1f}n {-level:.6g}"]
+        # steps ride on clock edges (inj's edge, then the next reset phase's falling edge),
+        # so they add no breakpoints of their own
+        for at, level in ((start + 30.0, amplitude / 2), (start + BIT_NS + 10.0, 0.0)):
+            positive += [f"{at:.1f}n {positive[-1].split()[1]}", f"{at + 0.1:.1f}n {level:.6g}"]
+            negative += [f"{at:.1f}n {negative[-1].split()[1]}", f"{at + 0.1:.1f}n {-level:.6g}"]
     return " ".join(positive), " ".join(negative), samples
 
 

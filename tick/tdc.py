@@ -9,7 +9,7 @@ STEPS_PER_STAGE = 16  # two ring periods in quarter bins
 UNRESOLVED = (0.25, 0.75)  # of vdd; an output between these at the read is not a logic level
 
 
-def decode(fine_bits, a, b, n):
+def decode(fine_bits: list[int], a: int, b: int, n: int) -> int:
     """Start-to-stop time in bins from the fine code (fine[0] first) and the two lap counts."""
     if n < 3 or n % 2 == 0:
         raise ValueError(f"the ring needs an odd number of stages, got {n}")

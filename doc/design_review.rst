@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed by reading before any design work, and a second reading of the plan and the
+specification added three cases later. Each finding is listed with its failing case, its severity,
+the fix and the test or run in this repository that covers it. Where the part that covers a finding
+is not built yet, that part is named and the finding is on the pending list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The injection LSB leaves its window at the cap crossings
+     - A 5 fF C_s against a 15 fF C_q gives a coupling ratio of 0.20 to 0.30 over the MIM's area and
+       edge tolerance, and with the supply the LSB spans 1.7 to 1.8 to 1, more than the window's 1.67.
+       The locked corners pair ss with cap high and ff with cap low and hide it.
+     - serious
+     - C_s near C_q (30 fF MIM against about 30 fF of own node), tap difference near 0.1 V.
+     - ``inject`` bench at the four corners; the supply and cap crossing is a listed run (see
+       ``signoff/pending``).
+   * - 2
+     - A 15 fF latch node cannot hold a 7 mV offset
+     - Wn 1 um and Wp 2.5 um at 0.15 um give about 16 mV sigma, and the worst of 30 samples exceeds
+       the 29 to 33 mV that the span allows.
+     - serious
+     - 0.75 um2 of nfet and 2.8 um2 of pfet gate a side, so C_q is near 30 fF.
+     - ``meta`` bench (``meta_margin_mc``, 30 samples), which prints the offset in mV.
+   * - 3
+     - Nothing bounds tau against the TDC bin
+     - A 25 ps latch read through a 40 ps stage gives tau/bin of 0.6 and a rise of about 2 units.
+     - fatal
+     - tau of at least 1.5 bins at every corner, bin at most 50 ps at ss_cold with buffered taps.
+     - ``latch_tau`` and ``tdc_bin`` at every corner, tau/bin tabulated in the README, and
+       ``main_td_rise`` at every corner.
+   * - 4
+     - Coarse and fine codes slip by one ring period
+     - The wave in flight at stop reaches the counter's tap after the sampling flops have fired, so
+       about one sample in 14 reads a whole period off.
+     - serious
+     - Two counters half a lap apart, chosen by the fine code, fine counted by ones, N odd (9).
+     - ``tdc_bin`` sweeps stop over two ring periods in quarter-bin steps and prints
+       ``monotonic_error_units``, held by the project's own row at every corner.
+   * - 5
+     - A timeout cannot be recognised
+     - With bias stuck the latch never resolves, the counter is read while rippling and keep is
+       asserted every cycle with a constant bit.
+     - serious
+     - A done flop in tick_tdc, set by stop and cleared by clr, passed through two flops in tick_ctrl.
+       done low gives the top code, keep low and timeout high.
+     - ``tests/test_timeout.py`` (stop path cut by a patch on a copy) and the timeout cases of the
+       Icarus bench ``tests/rtl/tick_ctrl_tb.sv``.
+   * - 6
+     - The loop cannot climb out of code 0
+     - Four-sample sets tie far from the point, so a one-code climb gains 0.3 units against the 3
+       that the row needs.
+     - serious
+     - 16-code first step, direction kept on ties, reversal and halving on a drop of more than one
+       unit, saturation at the ends.
+     - The loop and its bench are not built yet.
+   * - 7
+     - The planned model fault moves nothing
+     - A larger unit capacitor cancels in C_u/C_f and moves the LSB by 1.3%.
+     - serious
+     - The fault becomes C_s drawn at twice its side, which raises the LSB by about 1.6.
+     - The fault comes with the model, which is not built yet.
+   * - 8
+     - The taps cannot settle with decoupling on them
+     - At 40 uA the taps see 6 to 7 kohm, and 370 to 480 fF of bottom plates leave 1% to 5% of the
+       step missing at start.
+     - minor
+     - No decoupling on the taps, string near 50 uA, taps fed from the decoupled vref through one
+       unit each.
+     - ``inject`` prints ``tap_error_pct`` at every corner.
+   * - 9
+     - The rail release can fire both detectors
+     - A footer ahead of the header lets q and qb fall together into the detector threshold.
+     - minor
+     - Header and footer driven by one start stage, the header one inverter earlier.
+     - ``latch_tau`` prints the common-mode minimum after release at every corner.
+   * - 10
+     - The CPU budget missed the staircase and the closed-loop run
+     - A 256-code staircase of the whole circuit takes about 27 min at ss.
+     - minor
+     - The staircase runs the arrays and the divider with the latch held collapsed and no TDC.
+     - ``inject`` bench; the per-bench times of the CI log in the README.
+   * - 11
+     - Once its step is down to one code, the loop walks away from the point
+     - With tau/bin 1.5, 1 LSB of noise and a step of 1, the mean t_d falls by less than one unit a
+       set beyond four codes, so the climb never reverses and the code runs to an end.
+     - serious
+     - To be built with the loop: compare each mean with the best since the last reversal, keep the
+       step at least 1 and enlarge it again while the mean stays well below that best.
+     - Not built yet; listed in ``signoff/pending``.
+   * - 12
+     - A fixed t_d threshold keeps forced bits when the supply droops
+     - The latch regenerates from vdd/2 while the ring sees full vdd, so tau/bin rises as the supply
+       falls and a threshold set at 1.8 V accepts larger inputs at 1.62 V.
+     - serious
+     - The latch uses low-Vt devices, so tau and the bin follow each other more closely over the
+       corners. The threshold rule itself (derived from t_d measured at known codes far from the
+       point, one rule for every corner) goes into tick_ctrl with the loop and into the model.
+     - tau/bin at each corner in the README; the rule is not built yet and is listed.
+   * - 13
+     - Both coarse counters run on after stop
+     - The edges in flight after stop opens the ring gate are counted by both counters, so a t_d of
+       17 units can read 35.
+     - serious
+     - Each counter's clock is gated by stop at its own tap, so the counter whose edge is far from
+       stop holds a clean count.
+     - ``tdc_bin`` sweep and the project's ``monotonic_error`` row at every corner.
