@@ -46,9 +46,10 @@ tables:
 	cd build/tables && ngspice -b $(CURDIR)/benches/table_gmid_tt.sp > table_gmid_tt.log
 	cd build/tables && ngspice -b $(CURDIR)/benches/table_gmid_ss_cold.sp > table_gmid_ss_cold.log
 
-plots: tables
+plots: setup tables
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plot.txt
 	$(PYTHON) benches/plot_gmid.py doc/table_gmid.png
+	$(PYTHON) benches/plot_delay.py
 
 clean-rtl:
 	rm -rf $(RTL_BUILD)

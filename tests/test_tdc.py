@@ -185,14 +185,32 @@ def test_garbled_records_fail(tmp_path):
         read_sweep(path)
 
 
+def set_level(path, row, column, share):
+    lines = path.read_text().splitlines()
+    fields = lines[row].split()
+    fields[column] = f"{share * VDD:.8e}"
+    lines[row] = " " + "  ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+FINE0, COARSE_A0, COARSE_B0 = 3, 3 + N, 3 + N + 6
+
+
 def test_unresolved_level_fails(tmp_path):
     path = write_sweep(tmp_path / RECORD, ideal_steps())
-    lines = path.read_text().splitlines()
-    fields = lines[3].split()
-    fields[3] = f"{0.5 * VDD:.8e}"
-    lines[3] = " " + "  ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    set_level(path, 3, FINE0, 0.5)
     with pytest.raises(ValueError, match="neither low nor high"):
+        read_sweep(path)
+
+
+def test_unresolved_counter_is_allowed_only_where_unused(tmp_path):
+    # The first step sits at position 34, 16 in its lap, where B is used.
+    path = write_sweep(tmp_path / RECORD, ideal_steps())
+    set_level(path, 2, COARSE_A0, 0.5)
+    fine, a, b, done = read_sweep(path)[0]
+    assert a == 0 and decode(fine, a, b, N) == 34
+    set_level(path, 2, COARSE_B0, 0.5)
+    with pytest.raises(ValueError, match="coarse_b0"):
         read_sweep(path)
 
 

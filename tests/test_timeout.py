@@ -9,7 +9,7 @@ from tick.records import TD_TOP, read_records
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/faults/cut_stop.patch"
-BITS = 3
+BITS = 2
 
 
 def project_copy(folder):

@@ -9,27 +9,37 @@ STEPS_PER_STAGE = 16  # two ring periods in quarter bins
 UNRESOLVED = (0.25, 0.75)  # of vdd; an output between these at the read is not a logic level
 
 
-def decode(fine_bits: list[int], a: int, b: int, n: int) -> int:
-    """Start-to-stop time in bins from the fine code (fine[0] first) and the two lap counts."""
+def _check_fine(fine_bits, n):
     if n < 3 or n % 2 == 0:
         raise ValueError(f"the ring needs an odd number of stages, got {n}")
     if len(fine_bits) != n:
         raise ValueError(f"expected {n} fine bits, got {len(fine_bits)}")
     if any(bit not in (0, 1) for bit in fine_bits):
         raise ValueError(f"fine bits must be 0 or 1: {list(fine_bits)}")
+
+
+def lap_position(fine_bits, n):
+    """Position in the lap, 0 to 2N-1, from the fine code; bubbles cost one bin since it counts ones."""
+    _check_fine(fine_bits, n)
+    ones = sum(fine_bits)
+    if fine_bits[0]:
+        return ones
+    return 0 if ones == 0 else 2 * n - ones
+
+
+def counter_in_use(fine_bits, n):
+    """'a' or 'b': A steps at position 1 of a lap and B at N+1, and the one whose step is farther away is used."""
+    distance = (lap_position(fine_bits, n) - 1) % (2 * n)
+    return "a" if n <= 2 * distance < 3 * n else "b"
+
+
+def decode(fine_bits: list[int], a: int, b: int, n: int) -> int:
+    """Start-to-stop time in bins from the fine code (fine[0] first) and the two lap counts."""
     for name, count in (("a", a), ("b", b)):
         if not 0 <= count < 1 << COARSE_BITS:
             raise ValueError(f"count {name} = {count} is outside {COARSE_BITS} bits")
-
-    ones = sum(fine_bits)
-    if fine_bits[0]:
-        position = ones
-    else:
-        position = 0 if ones == 0 else 2 * n - ones
-    distance = (position - 1) % (2 * n)
-
-    # Counter A steps at position 1 of a lap and B at position N+1; use the one whose step is farther away.
-    if n <= 2 * distance < 3 * n:
+    position = lap_position(fine_bits, n)
+    if counter_in_use(fine_bits, n) == "a":
         return 2 * n * (a - 1) + position
     if position <= n:
         return 2 * n * b + position
@@ -51,7 +61,9 @@ def _column_names(header):
 def read_sweep(path):
     """Steps of the sweep as (fine bits, a, b, done), from the voltages read once a step.
 
-    The first row is the state before the first step and is left out.
+    The first row is the state before the first step and is left out. A counter that stepped just as stop came
+    may still be settling. The decode never uses that counter, so the unused counter may read unresolved (it is
+    then taken as 0); every other output must be a clear level.
     """
     path = Path(path)
     if not path.is_file():
@@ -99,13 +111,24 @@ def read_sweep(path):
         def level(name):
             share = values[column[name]] / vdd
             if UNRESOLVED[0] < share < UNRESOLVED[1]:
-                raise ValueError(f"{path}: row {number}: {name} reads {share:.2f} vdd, neither low nor high")
+                return None
             return int(share >= 0.5)
 
-        fine = [level(f"fine{k}") for k in range(n)]
-        a = sum(level(f"coarse_a{k}") << k for k in range(COARSE_BITS))
-        b = sum(level(f"coarse_b{k}") << k for k in range(COARSE_BITS))
-        steps.append((fine, a, b, level("done")))
+        def resolved(name):
+            bit = level(name)
+            if bit is None:
+                raise ValueError(f"{path}: row {number}: {name} reads {values[column[name]] / vdd:.2f} vdd, "
+                                 "neither low nor high")
+            return bit
+
+        fine = [resolved(f"fine{k}") for k in range(n)]
+        used = counter_in_use(fine, n)
+        counts = {}
+        for side in "ab":
+            bits = [resolved(f"coarse_{side}{k}") if side == used else level(f"coarse_{side}{k}")
+                    for k in range(COARSE_BITS)]
+            counts[side] = 0 if None in bits else sum(bit << k for k, bit in enumerate(bits))
+        steps.append((fine, counts["a"], counts["b"], resolved("done")))
     return steps
 
 
