@@ -1,7 +1,8 @@
 import math
-import os
 import sys
 from pathlib import Path
+
+from tick import post
 
 CODES = 256
 RECORD = "inject_staircase.txt"
@@ -72,23 +73,7 @@ def figures(staircase):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: SIGNOFF_DIR is not set and no record was named", file=sys.stderr)
-            return 2
-        path = Path(folder) / RECORD
-    try:
-        results = figures(read_staircase(path))
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    return post.run(RECORD, read_staircase, figures, argv, style=lambda value: f"{value:.5g}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 """Metastable point and its margin from the bisection steps of the meta bench."""
 
-import os
 import sys
-from pathlib import Path
+
+from tick import post
 
 SPAN = 255
 
@@ -57,14 +57,13 @@ def margin(steps):
     return margin_mv, offset_mv, point, lsb_mv
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    steps = parse_steps((folder / "run.log").read_text())
-    margin_mv, offset_mv, point, lsb_mv = margin(steps)
-    print(f"metastable_code = {point:.1f}")
-    print(f"offset_mv = {offset_mv:.3f}")
-    print(f"margin_mv = {margin_mv:.3f}")
-    return 0
+def figures(steps):
+    margin_mv, offset_mv, point, _ = margin(steps)
+    return {"metastable_code": f"{point:.1f}", "offset_mv": f"{offset_mv:.3f}", "margin_mv": f"{margin_mv:.3f}"}
+
+
+def main(argv=None):
+    return post.run("run.log", lambda path: parse_steps(path.read_text()), figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 import math
-import os
 import sys
 from pathlib import Path
+
+from tick import post
 
 RECORD = "tdc_sweep.txt"
 COARSE_BITS = 6
@@ -161,23 +162,7 @@ def figures(steps):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: SIGNOFF_DIR is not set and no record was named", file=sys.stderr)
-            return 2
-        path = Path(folder) / RECORD
-    try:
-        results = figures(read_sweep(path))
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value}")
-    return 0
+    return post.run(RECORD, read_sweep, figures, argv)
 
 
 if __name__ == "__main__":
