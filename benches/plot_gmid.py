@@ -1,5 +1,3 @@
-"""Plot of the gm/ID tables made by make tables (doc/table_gmid.png)."""
-
 import sys
 from pathlib import Path
 

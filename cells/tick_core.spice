@@ -1,4 +1,3 @@
-* tick_core
 * q and qb are ports only so that a testbench can reach the latch nodes.
 * The model tick_logic (d_cosim) is defined by the deck that includes this file.
 .subckt tick_core vdd vss clk q qb

@@ -1,4 +1,3 @@
-* tick_detect
 .subckt tick_detect vdd vss q qb stop bit
 
 * SKEWED INVERTERS

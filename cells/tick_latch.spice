@@ -1,4 +1,3 @@
-* tick_latch
 .subckt tick_latch vdd vss vref q qb eq bias start
 
 * CROSS-COUPLED PAIR

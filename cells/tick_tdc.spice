@@ -1,4 +1,3 @@
-* tick_tdc
 .subckt tick_tdc vdd vss start stop clr fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse_a5 coarse_a4 coarse_a3 coarse_a2 coarse_a1 coarse_a0 coarse_b5 coarse_b4 coarse_b3 coarse_b2 coarse_b1 coarse_b0 done
 

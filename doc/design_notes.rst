@@ -51,6 +51,34 @@ Code edges against inj
 Code changes that fell on inj's falling edge glitched the select lines of the array. The code now
 changes at the reset edge, while eq holds the floating nodes.
 
+TDC odd taps a bin late
+-----------------------
+The odd taps pass a second inverter to rest low, so they reached the sampling flops about one bin
+after the even taps and the codes came in pairs. Two minimum gates of extra load on each even tap
+balance them.
+
+TDC half laps offset by the flop's input
+----------------------------------------
+The kit flop's D input takes a rising edge 1.3 to 1.5 bins before an equal falling one, because its
+input inverter has a weak high-Vt pfet. The two half laps were offset, codes 36 and 54 went missing
+at ss_cold and the lap boundary stepped back one unit at tt. Skewed tap buffers pull falling taps
+earlier and rising ones later, and the NAND's ring input is sized like an inverter's. The tap
+positions now agree within 0.6 bin at the four corners.
+
+Counter A stepped late
+----------------------
+Counter A's clock passed an inverter and a weak NOR, and the flop needs a whole clock pulse before
+stop cuts it, so it stepped about 4 bins after its tap edge and left about one bin before the decode
+changes counters. The counter gates now take stop through two inverters after the sampling clock,
+and counter B's NOR takes tap 0 directly. Both counters step within about 2 bins of their edges.
+
+Counter clear at ss_cold
+------------------------
+Clearing one counter bit raises the next bit's clock during the clear, and the kit flop's master
+is reset only while its clock is high, through two slow series devices. A 0.3 ns clear left garbage
+counts at ss_cold. tick_ctrl holds clr for the whole 20 ns reset phase, and stop falls during it, so
+counter B cannot count the ring's rest level.
+
 Whole-circuit run far over its CPU budget
 -----------------------------------------
 The first 4-bit run of ``main`` took 12 min. ngspice caps the step at the print step, and a

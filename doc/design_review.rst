@@ -46,7 +46,7 @@ is not built yet, that part is named and the finding is on the pending list in `
      - serious
      - Two counters half a lap apart, chosen by the fine code, fine counted by ones, N odd (9).
      - ``tdc_bin`` sweeps stop over two ring periods in quarter-bin steps and prints
-       ``monotonic_error_units``, held by the project's own row at every corner.
+       ``monotonic_error_units``, held by the project's ``tdc_monotonic`` row at every corner.
    * - 5
      - A timeout cannot be recognised
      - With bias stuck the latch never resolves, the counter is read while rippling and keep is
@@ -100,13 +100,16 @@ is not built yet, that part is named and the finding is on the pending list in `
      - Not built yet; listed in ``signoff/pending``.
    * - 12
      - A fixed t_d threshold keeps forced bits when the supply droops
-     - The latch regenerates from vdd/2 while the ring sees full vdd, so tau/bin rises as the supply
-       falls and a threshold set at 1.8 V accepts larger inputs at 1.62 V.
-     - serious
-     - The latch uses low-Vt devices, so tau and the bin follow each other more closely over the
-       corners. The threshold rule itself (derived from t_d measured at known codes far from the
-       point, one rule for every corner) goes into tick_ctrl with the loop and into the model.
-     - tau/bin at each corner in the README; the rule is not built yet and is listed.
+     - The latch regenerates from vdd/2 while the ring sees full vdd. With standard devices tau rises by
+       about 29% from 1.8 V to 1.62 V and the ring slows by 9%, so tau/bin grows and a threshold set at
+       1.8 V accepts larger inputs at 1.62 V.
+     - serious for the plan
+     - The latch's low-Vt pair follows the ring. At tt, 1.8 V to 1.62 V moves tau from 55.2 ps to
+       64.4 ps and the bin from 30.1 ps to 35.8 ps, so tau/bin goes from 1.83 to 1.80
+       (``latch_tau`` and ``tdc_bin`` with ``--at vdd=1.62``). The single threshold rule for the model
+       and tick_ctrl (derived from t_d at known codes far from the point) comes with the loop.
+     - tau/bin at each corner in the README; the droop runs above are listed runs, not rows; the
+       threshold rule is on the pending list.
    * - 13
      - Both coarse counters run on after stop
      - The edges in flight after stop opens the ring gate are counted by both counters, so a t_d of
@@ -114,4 +117,4 @@ is not built yet, that part is named and the finding is on the pending list in `
      - serious
      - Each counter's clock is gated by stop at its own tap, so the counter whose edge is far from
        stop holds a clean count.
-     - ``tdc_bin`` sweep and the project's ``monotonic_error`` row at every corner.
+     - ``tdc_bin`` sweep and the project's ``tdc_monotonic`` row at every corner.

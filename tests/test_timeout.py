@@ -1,5 +1,3 @@
-"""The stop path cut by a deliberate test bug: every bit must be a timeout."""
-
 import os
 import shutil
 import subprocess

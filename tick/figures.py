@@ -1,5 +1,3 @@
-"""Main-function figures from the per-bit records of a code sweep."""
-
 SPAN = 255
 
 

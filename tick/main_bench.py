@@ -1,5 +1,3 @@
-"""Whole-circuit run: bit cycles with the injection code stepped across the span."""
-
 import os
 import sys
 from pathlib import Path

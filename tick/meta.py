@@ -1,5 +1,3 @@
-"""Metastable point and its margin from the bisection steps of the meta bench."""
-
 import sys
 
 from tick import post

@@ -1,5 +1,3 @@
-"""Deck assembly for the command benches: sign-off header, cells, kit cells and tick_core."""
-
 import os
 import re
 import shutil

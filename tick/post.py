@@ -1,5 +1,3 @@
-"""Shared entry of the post scripts: find the run's record, compute, print the figures."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Per-bit records written by the whole-circuit run."""
-
 from dataclasses import dataclass
 from pathlib import Path
 

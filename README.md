@@ -47,11 +47,32 @@ in tick_core). Each figure names the bench that made it, run with
 `signoff sim signoff/tick.toml BENCH --corner CORNER` on this commit; the main rows also come from
 the CI run. Figures from the main run carry the seeded noise source and are estimates.
 
-RESULTS_TABLE
+| Row (limit) | Bench and figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| tau, ps (150 extracted; stretch 100) | latch_tau.tau_ps | 55.2 | 72.4 | 83.5 | 36.2 |
+| Common-mode minimum after release, V | latch_tau.cm_min_v | 0.845 | 0.734 | 0.782 | 0.902 |
+| TDC bin, ps (100) | tdc_bin.bin_ps | 30.1 | 41.5 | 42.5 | 22.1 |
+| TDC range, ns (own row, 20) | tdc_bin.range_ns | 34.6 | 47.8 | 48.9 | 25.4 |
+| Monotonic error, units (own row, 1) | tdc_bin.monotonic_error_units | 0 | 0 | 0 | 0 |
+| Injection LSB, mV (0.3 to 0.5) | inject.lsb_mv | 0.388 | 0.372 | 0.365 | 0.401 |
+| Injection DNL, LSB (0.99) | inject.dnl_lsb | 0.023 | 0.022 | 0.006 | 0.007 |
+| Tap error at start, % | inject.tap_error_pct | 0.009 | 0.109 | 0.051 | 0.008 |
+| Metastable margin, mV (10) | meta.margin_mv | 49.4 | 47.4 | 46.5 | 51.2 |
+| Metastable margin, 30 mismatch samples, mV (10) | meta.margin_mv | 35.7 worst | | | |
+| Offset, 30 mismatch samples, mV | meta.offset_mv | sigma 7.0, -13.0 to 13.1 | | | |
+| t_d rise, units (3) | main.td_rise_units (estimate) | 7 | 7 | 7 | 7 |
+| Bits differ at m -20 and m +20 (1) | main.bits_differ (estimate) | 1 | 1 | 1 | 1 |
+| Supply power, uW (500 at tt) | main.power_uw | 141 | 107 | 104 | 190 |
+| Noise at the decision, mV rms | main.noise_sigma_mv (.noise estimate) | 0.428 | 0.348 | 0.457 | 0.389 |
 
 tau/bin, from the latch_tau and tdc_bin figures above:
 
-TAU_BIN_TABLE
+| Corner | tau (ps) | bin (ps) | tau/bin |
+|---|---|---|---|
+| tt | 55.2 | 30.1 | 1.83 |
+| ss_cold | 72.4 | 41.5 | 1.75 |
+| ss_hot | 83.5 | 42.5 | 1.97 |
+| ff_cold | 36.2 | 22.1 | 1.64 |
 
 Pending rows and parts not built yet are in `signoff/pending`, which CI prints.
 
@@ -75,4 +96,18 @@ make test     # Icarus bench, Yosys synthesis check and the pytest tests
 
 ## Run time
 
-RUN_TIME_TABLE
+The whole-circuit run is over the plan's budget of 10 CPU minutes at the slowest corner. Its
+1100 transistors cost about 8 ms a Newton iteration, and every clock edge still takes about 25
+time steps. The budget stays on the pending list. The attempts so far, each at tt on one thread:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 0 | 20 ps print step (which ngspice also takes as the step ceiling), reltol 1e-4 | 4 bits in 12 min |
+| 1 | 1 ns print step, so idle stretches take 1 ns steps | first 230 ns in 98 s instead of 296 s |
+| 2 | default reltol (1e-3) | 230 ns in 67 s; 36 s a bit over 14 bits of a 96-bit run |
+| 3 | KLU, trapezoidal steps, noise steps on clock edges, faster detector (less ring time a bit) | 96 bits in 30 min (about 19 s a bit) |
+
+Device bypass, a larger trtol and a higher itl4 changed nothing. Compact flops of our own in place
+of the TDC's kit flops (half of the transistors) would save about a fifth more.
+
+CI_TIMES
