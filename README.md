@@ -42,10 +42,11 @@ applies.
 
 ## Results
 
-Schematic simulations of the transistor blocks (kit devices, junction areas, estimated wire loads
-in tick_core). Each figure names the bench that made it, run with
-`signoff sim signoff/tick.toml BENCH --corner CORNER` on this commit; the main rows also come from
-the CI run. Figures from the main run carry the seeded noise source and are estimates.
+Every figure below is from the schematic (kit devices with junction areas, estimated wire loads in
+tick_core), made by the named bench in the CI run of commit ebeb940 (`.ci/run` on a clean clone,
+`signoff run signoff/tick.toml`, SIGNOFF OPEN). The main run carries the seeded noise source sized
+from the latch's .noise, so its figures are estimates. Limits are the specification's, except the
+two rows marked as the project's own.
 
 | Row (limit) | Bench and figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -74,6 +75,11 @@ tau/bin, from the latch_tau and tdc_bin figures above:
 | ss_hot | 83.5 | 42.5 | 1.97 |
 | ff_cold | 36.2 | 22.1 | 1.64 |
 
+In the main run the metastable point sits at code 127.5 at every corner, t_d is 37 units at the
+nearest codes and 30 units 50 codes away at tt, and no bit timed out. The threshold pin is held at
+12 units there, below the start-to-stop dead time of about 27 units, so every resolved bit is kept.
+A threshold rule for the grader comes with the loop.
+
 Pending rows and parts not built yet are in `signoff/pending`, which CI prints.
 
 ## Use
@@ -91,7 +97,7 @@ make main     # the 96-cycle whole-circuit run at tt: per-bit table and figures
 make test     # Icarus bench, Yosys synthesis check and the pytest tests
 ```
 
-`make main CORNER=ss_cold` runs another corner. `make signoff` runs every check, as CI does, and
+`make main` takes about 30 minutes on one core. `make main CORNER=ss_cold` runs another corner. `make signoff` runs every check, as CI does, and
 `make plots` remakes the gm/ID and delay tables and their plots in `doc/`.
 
 ## Run time
@@ -110,4 +116,17 @@ time steps. The budget stays on the pending list. The attempts so far, each at t
 Device bypass, a larger trtol and a higher itl4 changed nothing. Compact flops of our own in place
 of the TDC's kit flops (half of the transistors) would save about a fifth more.
 
-CI_TIMES
+The CI run of commit ebeb940 took 56 min of wall time on 8 cores: 10 min for the tests (most of it
+the timeout test's two whole-circuit bits with the ring running unstopped), 43 min for the spec
+check and 4 min for the planted fault. The benches took, by the times of their run folders:
+
+| Bench | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| latch_tau | 1.2 min | 1.3 min | 1.3 min | 1.3 min |
+| tdc_bin | 13.3 min | 15.1 min | 12.9 min | 18.7 min |
+| inject | 4.7 min | 4.5 min | 4.4 min | 4.4 min |
+| meta | 0.7 min | 0.6 min | 0.7 min | 0.7 min |
+| main | 28.0 min | 31.8 min | 27.3 min | 29.0 min |
+
+The 30 mismatch samples of meta took about 0.7 min each. tdc_bin sweeps stop over two ring periods
+in quarter bins (144 start-stop cycles), so it is also over the plan's minute a block bench.
