@@ -5,6 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from tick import records as tick_records
+from tick.figures import stepped_codes
+
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "tick_ctrl.sv"
 BENCH = ROOT / "tests" / "rtl" / "tick_ctrl_tb.sv"
@@ -39,17 +42,11 @@ def run_bench(folder, controller=CONTROLLER, ring=11):
 
 
 def read_records(path):
-    records = []
-    for line in path.read_text().splitlines():
-        fields = [int(field) for field in line.split()]
-        if len(fields) != 5:
-            raise ValueError(f"record with {len(fields)} fields: {line!r}")
-        records.append(tuple(fields))
-    return records
+    return [tuple(vars(record).values()) for record in tick_records.read_records(path)]
 
 
 def staircase(index, steps=96):
-    return (510 * index + steps - 1) // (2 * (steps - 1))
+    return stepped_codes(steps)[index]
 
 
 # PARSERS
