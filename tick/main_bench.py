@@ -87,13 +87,15 @@ def noise_waves(sigma, coupling, bits, seed=NOISE_SEED):
     samples = np.random.default_rng(seed).normal(0.0, sigma, bits)
     drive = samples / coupling
     positive, negative = ["0 0"], ["0 0"]
+    held = 0.0
     for index, amplitude in enumerate(drive):
         start = FIRST_RESET_NS + BIT_NS * index
         # steps ride on clock edges (inj's edge, then the next reset phase's falling edge),
         # so they add no breakpoints of their own
         for at, level in ((start + 30.0, amplitude / 2), (start + BIT_NS + 10.0, 0.0)):
-            positive += [f"{at:.1f}n {positive[-1].split()[1]}", f"{at + 0.1:.1f}n {level:.6g}"]
-            negative += [f"{at:.1f}n {negative[-1].split()[1]}", f"{at + 0.1:.1f}n {-level:.6g}"]
+            positive += [f"{at:.1f}n {held:.6g}", f"{at + 0.1:.1f}n {level:.6g}"]
+            negative += [f"{at:.1f}n {-held:.6g}", f"{at + 0.1:.1f}n {-level:.6g}"]
+            held = level
     return " ".join(positive), " ".join(negative), samples
 
 
@@ -109,14 +111,10 @@ def size_noise(env, folder):
     return sigma, coupling
 
 
-def run_main(env, folder, bits, noise=True):
+def run_main(env, folder, bits):
     vdd = float(env["SIGNOFF_VDD"])
-    if noise:
-        sigma, coupling = size_noise(env, folder)
-        noise_p, noise_n, _ = noise_waves(sigma, coupling, bits)
-    else:
-        sigma, coupling = 0.0, 0.0
-        noise_p = noise_n = "0 0"
+    sigma, coupling = size_noise(env, folder)
+    noise_p, noise_n, _ = noise_waves(sigma, coupling, bits)
     netlist.logic_binary(folder)
     (folder / "records.txt").unlink(missing_ok=True)
     stop = FIRST_RESET_NS + BIT_NS * (bits + 1.5)
