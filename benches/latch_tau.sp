@@ -1,5 +1,8 @@
 latch regeneration time constant from t_d at two input steps
-.include cells/tick_core.spice
+.include cells/tick_latch.spice
+.include cells/tick_inject.spice
+.include cells/tick_divider.spice
+.include cells/tick_detect.spice
 * sub-mV input steps: tighter than the default tolerance
 .options reltol=1e-4
 .param c7=1 c6=0 c5=0 c4=0 c3=0 c2=0 c1=1 c0=0
