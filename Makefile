@@ -29,10 +29,12 @@ test: setup rtl rtl-bench rtl-synth
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-# 96 bit cycles of the whole circuit at one corner, then the per-bit table
-main: setup rtl
-	$(SIGNOFF) sim signoff/tick.toml main --corner $(CORNER)
-	@cat build/signoff/tick.sim.main/spec/main/$(CORNER)/bits.txt
+# 96 bit cycles of the whole circuit at one corner; each corner keeps its table in build/main/CORNER/.
+# The corner, the kit and the tools are checked before anything is built or removed.
+main:
+	python3 -m tick.main_run --check $(CORNER)
+	$(MAKE) setup rtl
+	$(PYTHON) -m tick.main_run $(CORNER)
 
 # SIGN-OFF
 signoff: setup rtl

@@ -1,13 +1,12 @@
-latch regeneration time constant from t_d at two input steps
+latch regeneration time constant from t_d about the latch's own balance point
 .include cells/tick_latch.spice
 .include cells/tick_inject.spice
 .include cells/tick_divider.spice
 .include cells/tick_detect.spice
 * sub-mV input steps: tighter than the default tolerance
 .options reltol=1e-4
-.param c7=1 c6=0 c5=0 c4=0 c3=0 c2=0 c1=1 c0=0
+.param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 .csparam half={vdd/2}
-.csparam detector_v={0.3*vdd}
 
 * SUPPLY AND PHASE DRIVERS
 Vdd vdd 0 {vdd}
@@ -52,28 +51,107 @@ Xinjq vdd 0 vref tap_lo tap_hi q eq inj code7 code6 code5 code4 code3 code2 code
 Xinjqb vdd 0 vref tap_lo tap_hi qb eq inj code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 tick_inject
 Xlatch vdd 0 vref q qb eq bias start tick_latch
 Xdet vdd 0 q qb stop bit tick_detect
-* the TDC's stop input as the detector's load
-Xstopload stop 0 0 vdd vdd stop_load sky130_fd_sc_hd__clkbuf_4
+
+* STOP LOAD
+* the TDC's own stop input: its clock buffer, the ring-enable NOR's pair, and the wire to it
+Xstopbuf stop 0 0 vdd vdd stop_s sky130_fd_sc_hd__clkbuf_4
+XMstopn en_load stop 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMstopp en_load stop enp_load vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMstopr enp_load 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XCstop stop 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1
 
 .control
 set num_threads=1
-* code 130 (about 1 mV at q-qb), then code 150 (about 10 mV)
-tran 5p 30n 0 5p
-let vd = v(q) - v(qb)
-meas tran dv_small find vd at=21.9n
-meas tran td_small trig v(start) val=$&half rise=1 targ v(stop) val=$&half rise=1
-let cm = 0.5*(v(q) + v(qb))
-meas tran cm_min min cm from=22n to=28n
-alterparam c4 = 1
-alterparam c2 = 1
-reset
-tran 5p 30n 0 5p
-let vd = v(q) - v(qb)
-meas tran dv_large find vd at=21.9n
-meas tran td_large trig v(start) val=$&half rise=1 targ v(stop) val=$&half rise=1
-let tau_ps = 1e12*(tran1.td_small - td_large)/ln(dv_large/tran1.dv_small)
-let cm_min_v = tran1.cm_min
-echo "tau_ps = $&tau_ps"
-echo "cm_min_v = $&cm_min_v"
+let lo = 0
+let hi = 255
+let near_low = 0
+let near_high = 0
+let step = 0
+
+* BISECTION, THEN FIT POINTS
+* the two ends and eight halvings find the balance code with coarse steps, since only the bit counts;
+* then t_d is timed with 5 ps steps 2 and 24 codes beyond the two codes that bracket it
+repeat 14
+  if step = 0
+    let code = 0
+  end
+  if step = 1
+    let code = 255
+  end
+  if step gt 1
+    let code = floor((lo + hi)/2)
+  end
+  if step = 10
+    let near_low = lo
+    let near_high = hi
+    let code = near_low - 2
+  end
+  if step = 11
+    let code = near_high + 2
+  end
+  if step = 12
+    let code = near_low - 24
+  end
+  if step = 13
+    let code = near_high + 24
+  end
+  if code lt 0
+    let code = 0
+  end
+  if code gt 255
+    let code = 255
+  end
+  let rest = code
+  let b7 = floor(rest/128)
+  let rest = rest - 128*b7
+  let b6 = floor(rest/64)
+  let rest = rest - 64*b6
+  let b5 = floor(rest/32)
+  let rest = rest - 32*b5
+  let b4 = floor(rest/16)
+  let rest = rest - 16*b4
+  let b3 = floor(rest/8)
+  let rest = rest - 8*b3
+  let b2 = floor(rest/4)
+  let rest = rest - 4*b2
+  let b1 = floor(rest/2)
+  let b0 = rest - 2*b1
+  alterparam c7 = $&b7
+  alterparam c6 = $&b6
+  alterparam c5 = $&b5
+  alterparam c4 = $&b4
+  alterparam c3 = $&b3
+  alterparam c2 = $&b2
+  alterparam c1 = $&b1
+  alterparam c0 = $&b0
+  reset
+  if step lt 10
+    tran 10p 28n 0 50p
+    let vd = v(q) - v(qb)
+    meas tran vd_hold find vd at=21.9n
+    meas tran bit_level find v(bit) at=28n
+    let decided = bit_level gt 0.5*v(vdd)[0]
+    echo "step $&code $&vd_hold $&decided"
+    if step gt 1
+      if decided
+        let hi = code
+      else
+        let lo = code
+      end
+    end
+  else
+    tran 5p 30n 0 5p
+    let vd = v(q) - v(qb)
+    let cm = 0.5*(v(q) + v(qb))
+    let td = -1
+    meas tran vd_hold find vd at=21.9n
+    meas tran td trig v(start) val=$&half rise=1 targ v(stop) val=$&half rise=1
+    meas tran cm_min min cm from=22n to=28n
+    meas tran bit_level find v(bit) at=30n
+    let decided = bit_level gt 0.5*v(vdd)[0]
+    echo "point $&code $&vd_hold $&td $&cm_min $&decided"
+  end
+  let step = step + 1
+end
 .endc
 .end

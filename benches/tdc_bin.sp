@@ -1,4 +1,4 @@
-TDC bin from a free-running lap, and the decoded code with stop swept over two ring periods
+TDC bin from a free-running lap, and the decoded code with stop swept over the laps where t_d lies
 * KLU solves this deck about a quarter faster than the default sparse solver
 .option klu
 
@@ -9,14 +9,16 @@ TDC bin from a free-running lap, and the decoded code with stop swept over two r
 .param t_start={t_clear+1.5n}
 .param settle={lap+1n}
 .param cycle={t_start+4*lap+settle}
+.csparam half={vdd/2}
 
 * SUPPLY AND DRIVERS
 Vdd vdd 0 {vdd}
-* stop repeats a quarter bin (lap/72) slower than start, so each cycle places it a quarter bin later, from 2 to 4
-* laps after start. It falls early in the next cycle, before clr, because a stop falling after the clear would
-* clock counter B.
+* stop repeats a quarter bin (lap/72) slower than start, so each cycle places it a quarter bin later, from 1.25 to
+* 3 laps after start (22.5 to 54 units, past the dead time, both counters' steps and the longest t_d of the
+* whole circuit). It falls just after start, so the ring never restarts before the read, and before the next
+* clr, because a stop falling after the clear would clock counter B.
 Vstart start_in 0 pulse(0 {vdd} {t_start} 100p 100p {cycle-t_start} {cycle})
-Vstop stop_in 0 pulse(0 {vdd} {t_start+2*lap} 100p 100p {2*lap+settle+0.4n} {cycle+lap/72})
+Vstop stop_in 0 pulse(0 {vdd} {t_start+1.25*lap} 100p 100p {2.75*lap+settle+0.4n} {cycle+lap/72})
 Vclr clr_in 0 pulse(0 {vdd} {t_clear} 100p 100p 1n {cycle})
 Xbstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 Xbstop stop_in 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
@@ -80,16 +82,22 @@ echo "bin_ps = $&bin_ps"
 echo "range_ns = $&range_ns"
 
 * STOP SWEEP
-* 16N steps, read once a cycle just before start falls; cycle here is the .param cycle at the measured lap
+* 14N steps, read once a cycle just before start falls; cycle here is the .param cycle at the measured lap.
+* The first cycle's start-to-stop time at the pins gives the skew of the two drivers for the decode origin.
 alterparam lap = $&period
 reset
 let cycle = 7*period + 3.5e-9
-let stop_time = 144*cycle + 0.05e-9
-save v(vdd) v(done) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
+let stop_time = 126*cycle + 0.05e-9
+save v(start) v(stop) v(vdd) v(done) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
 + v(coarse_a0) v(coarse_a1) v(coarse_a2) v(coarse_a3) v(coarse_a4) v(coarse_a5)
 + v(coarse_b0) v(coarse_b1) v(coarse_b2) v(coarse_b3) v(coarse_b4) v(coarse_b5)
 tran $&cycle $&stop_time
-linearize
+meas tran pin_delay trig v(start) val=$&half rise=1 targ v(stop) val=$&half rise=1
+let lap_time = tran1.period
+echo "timing $&lap_time $&pin_delay"
+linearize v(vdd) v(done) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
++ v(coarse_a0) v(coarse_a1) v(coarse_a2) v(coarse_a3) v(coarse_a4) v(coarse_a5)
++ v(coarse_b0) v(coarse_b1) v(coarse_b2) v(coarse_b3) v(coarse_b4) v(coarse_b5)
 wrdata tdc_sweep.txt v(vdd) v(done) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
 + v(coarse_a0) v(coarse_a1) v(coarse_a2) v(coarse_a3) v(coarse_a4) v(coarse_a5)
 + v(coarse_b0) v(coarse_b1) v(coarse_b2) v(coarse_b3) v(coarse_b4) v(coarse_b5)

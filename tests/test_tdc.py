@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from tick.tdc import RECORD, STEPS_PER_STAGE, decode, figures, main, monotonic_error, read_sweep
+from tick.tdc import (RECORD, STEPS_PER_STAGE, TIMING_LOG, decode, decode_origin, figures, main, monotonic_error,
+                      read_sweep, read_timing)
 
 N = 9
 VDD = 1.8
@@ -124,8 +125,8 @@ def write_sweep(path, steps, header=None, extra=None):
     return path
 
 
-def ideal_steps(start=34):
-    """Stop 2 to 4 laps after start in quarter bins, as the bench sweeps it."""
+def ideal_steps(start=22):
+    """Stop from 1.25 laps after start in quarter bins, as the bench sweeps it."""
     return [(*ideal_state(start + k // 4), 1) for k in range(STEPS_PER_STAGE * N)]
 
 
@@ -204,8 +205,8 @@ def test_unresolved_level_fails(tmp_path):
 
 
 def test_unresolved_counter_is_allowed_only_where_unused(tmp_path):
-    # The first step sits at position 34, 16 in its lap, where B is used.
-    path = write_sweep(tmp_path / RECORD, ideal_steps())
+    # The first step sits at position 22, 4 in its lap, where A is used; at 34, 16 in its lap, B is.
+    path = write_sweep(tmp_path / RECORD, ideal_steps(start=34))
     set_level(path, 2, COARSE_A0, 0.5)
     fine, a, b, done = read_sweep(path)[0]
     assert a == 0 and decode(fine, a, b, N) == 34
@@ -214,11 +215,46 @@ def test_unresolved_counter_is_allowed_only_where_unused(tmp_path):
         read_sweep(path)
 
 
+PERIOD = 0.54e-9
+BIN = PERIOD / (2 * N)
+STEPS = STEPS_PER_STAGE * N
+FLOOR_LOSS = sum(k % 4 for k in range(STEPS)) / 4 / STEPS  # 0.371 bin for 126 quarter-bin steps
+
+
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     write_sweep(tmp_path / RECORD, ideal_steps())
+    (tmp_path / TIMING_LOG).write_text(f"noise\ntiming {PERIOD} {22 * BIN}\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main([]) == 0
-    assert capsys.readouterr().out.split("\n")[:2] == ["monotonic_error_units = 0", f"decoded_steps = {STEPS_PER_STAGE * N}"]
+    assert capsys.readouterr().out.split("\n")[:3] == [
+        "monotonic_error_units = 0", f"decoded_steps = {STEPS_PER_STAGE * N}", "decode_origin_units = -0.371"]
+
+
+# DECODE ORIGIN
+
+@pytest.mark.parametrize("origin", [3, -2])
+def test_origin_of_a_shifted_tdc(origin):
+    # codes floor(t / bin) + origin over quarter-bin steps lose FLOOR_LOSS on average to the floor
+    codes = [22 + k // 4 + origin for k in range(STEPS)]
+    assert decode_origin(codes, PERIOD, 22 * BIN, N) == pytest.approx(origin - FLOOR_LOSS)
+
+
+def test_origin_follows_the_pin_delay_and_the_bin():
+    codes = [22 + k // 4 for k in range(STEPS)]
+    assert decode_origin(codes, PERIOD, 24 * BIN, N) == pytest.approx(-2 - FLOOR_LOSS)
+    doubled = decode_origin(codes, 2 * PERIOD, 22 * BIN, N)
+    assert doubled - decode_origin(codes, PERIOD, 22 * BIN, N) == pytest.approx(11.0)
+
+
+@pytest.mark.parametrize("text", ["", "timing 0.54e-9\n", "timing x 1e-9\n", "timing 0.54e-9 -1e-9\n",
+                                  "timing 0.54e-9 1e-9\ntiming 0.54e-9 1e-9\n"])
+def test_missing_or_garbled_timing_fails(text, tmp_path):
+    path = tmp_path / TIMING_LOG
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_timing(path)
+    with pytest.raises(FileNotFoundError):
+        read_timing(tmp_path / "absent.log")
 
 
 # DELAY TABLE LOG

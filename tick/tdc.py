@@ -6,7 +6,8 @@ from tick import post
 
 RECORD = "tdc_sweep.txt"
 COARSE_BITS = 6
-STEPS_PER_STAGE = 16  # two ring periods in quarter bins
+STEPS_PER_STAGE = 14  # 1.75 ring periods in quarter bins
+TIMING_LOG = "run.log"
 UNRESOLVED = (0.25, 0.75)  # of vdd; an output between these at the read is not a logic level
 
 
@@ -146,7 +147,34 @@ def monotonic_error(codes):
     return worst
 
 
-def figures(steps):
+def read_timing(path):
+    """Ring period (s) and the first cycle's start-to-stop time at the pins (s), from the 'timing' line."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no bench log {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.startswith("timing")]
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise ValueError(f"{path}: expected one line 'timing PERIOD DELAY'")
+    try:
+        period, delay = float(lines[0][1]), float(lines[0][2])
+    except ValueError as error:
+        raise ValueError(f"{path}: garbled timing line {' '.join(lines[0])}") from error
+    if not (math.isfinite(period) and math.isfinite(delay)) or period <= 0 or delay <= 0:
+        raise ValueError(f"{path}: timing line out of range: {' '.join(lines[0])}")
+    return period, delay
+
+
+def decode_origin(codes, period, delay, n):
+    """Mean of the decoded code less the start-to-stop time in bins.
+
+    Step k places stop k quarter bins after the first cycle's, whose time at the pins is the delay.
+    """
+    bin_time = period / (2 * n)
+    offsets = [code - (delay / bin_time + k / 4) for k, code in enumerate(codes)]
+    return sum(offsets) / len(offsets)
+
+
+def figures(steps, timing=None):
     if not steps:
         raise ValueError("no steps to decode")
     n = len(steps[0][0])
@@ -158,11 +186,19 @@ def figures(steps):
     span = max(codes) - min(codes)
     if span < 3 * n:
         raise ValueError(f"the codes span {span} bins, short of the {4 * n} that two ring periods give")
-    return {"monotonic_error_units": monotonic_error(codes), "decoded_steps": len(codes)}
+    results = {"monotonic_error_units": monotonic_error(codes), "decoded_steps": len(codes)}
+    if timing is not None:
+        results["decode_origin_units"] = round(decode_origin(codes, *timing, n), 3)
+    return results
+
+
+def read_bench(path):
+    path = Path(path)
+    return read_sweep(path), read_timing(path.parent / TIMING_LOG)
 
 
 def main(argv=None):
-    return post.run(RECORD, read_sweep, figures, argv)
+    return post.run(RECORD, read_bench, lambda record: figures(*record), argv)
 
 
 if __name__ == "__main__":
