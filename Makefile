@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python
 
 include mk/rtl.mk
 
-.PHONY: all setup test pytest main signoff tables plots clean clean-rtl
+.PHONY: all setup test pytest main signoff layout extract layout-plots crossings times tables plots clean clean-rtl
 
 all: setup rtl
 
@@ -36,9 +36,37 @@ main:
 	$(MAKE) setup rtl
 	$(PYTHON) -m tick.main_run $(CORNER)
 
+# DRAWN CORE
+# layout-plots needs the klayout module, which $(PYTHON_EXE) has.
+PYTHON_EXE ?= python3
+
+layout: setup
+	$(PYTHON) layout/core.py
+
+# The extracted netlists stand in for each drawn block in the other block's own configuration.
+extract: layout
+	$(SIGNOFF) extract signoff/tick_latch.toml tick_latch
+	$(SIGNOFF) extract signoff/tick_inject.toml tick_inject
+
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # SIGN-OFF
-signoff: setup rtl
+signoff: setup rtl extract
 	$(SIGNOFF) run signoff/tick.toml
+	$(SIGNOFF) run signoff/tick_latch.toml
+	$(SIGNOFF) run signoff/tick_inject.toml
+
+# CROSSINGS
+# The block benches once at the supply, temperature and passive crossings, outside CI (tens of CPU minutes)
+crossings: setup extract
+	$(SIGNOFF) sim benches/crossings.toml latch_tau tdc_bin inject meta --out build/crossings -j 3
+	$(PYTHON) -m tick.crossings
+
+# BENCH TIMES
+# CPU (user) time of each bench at each corner, one signoff sim each, on seven cores
+times: setup rtl extract
+	$(PYTHON) -m tick.bench_times 7
 
 # SIZING TABLES
 # The plots need matplotlib (requirements-plot.txt), which the tests do not.

@@ -1,6 +1,6 @@
 injection staircase over all 256 codes with the latch held collapsed
-.include cells/tick_latch.spice
-.include cells/tick_inject.spice
+.include build/extracted/tick_latch.spice
+.include build/extracted/tick_inject.spice
 .include cells/tick_divider.spice
 .include cells/tick_detect.spice
 .param period=40n

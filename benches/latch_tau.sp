@@ -1,6 +1,6 @@
 latch regeneration time constant from t_d about the latch's own balance point
-.include cells/tick_latch.spice
-.include cells/tick_inject.spice
+.include build/extracted/tick_latch.spice
+.include build/extracted/tick_inject.spice
 .include cells/tick_divider.spice
 .include cells/tick_detect.spice
 * sub-mV input steps: tighter than the default tolerance

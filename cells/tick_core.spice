@@ -16,24 +16,27 @@ Xtdc vdd vss start stop clr fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine
 Xclk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2
 
 * WIRE LOADS
-* met1/met2 at about 0.12 fF/um with fringe, lengths from the planned floorplan
-* latch nodes: 25 um each from the latch to the series capacitor and the detector, kept equal
-Cw_q q vss 3f
-Cw_qb qb vss 3f
-* taps and vref: about 80 um across both arrays
-Cw_tap_lo tap_lo vss 10f
-Cw_tap_hi tap_hi vss 10f
-Cw_vref vref vss 10f
-* phases: about 100 um from the logic to the latch, both arrays and the TDC
+* Routes between blocks only: the drawn latch and arrays carry their own wiring in their extracted
+* netlists. met1 to met4 at about 0.12 fF/um with fringe, lengths from the floorplan of the drawn
+* blocks (array 102 um by 73 um on each side of the 26 um by 34 um latch, mirrored about its axis).
+* latch nodes: 12 um from the latch's top pins to each Cs, 8 um on to the detector, kept equal
+Cw_q q vss 2.4f
+Cw_qb qb vss 2.4f
+* taps: along the top of both arrays, about 230 um
+Cw_tap_lo tap_lo vss 28f
+Cw_tap_hi tap_hi vss 28f
+* vref: the arrays' pins beside the latch, the latch's bottom pin and the divider, about 110 um
+Cw_vref vref vss 13f
+* phases: about 100 um from the logic, and inj on to the arrays' far top corners (230 um)
 Cw_eq eq vss 12f
 Cw_bias bias vss 6f
 Cw_start start vss 12f
-Cw_inj inj vss 10f
+Cw_inj inj vss 28f
 Cw_clr clr vss 6f
 * detector to TDC: 40 um
 Cw_stop stop vss 5f
 Cw_bit bit vss 5f
-* code buses: 50 um a bit to each array
+* code buses: 50 um a bit to the outer edge of each array
 Cw_code7 code7 vss 6f
 Cw_code6 code6 vss 6f
 Cw_code5 code5 vss 6f

@@ -24,47 +24,48 @@ Xeqd eq_b vss vss vdd vdd eq_d sky130_fd_sc_hd__inv_1
 
 * BOTTOM-PLATE SWITCHES
 * Low-Vt transmission gates, because standard-Vt gates reach megohms at mid-rail at ss, 1.62 V, -40 C.
-* Widths follow the group's capacitance down to bit 4, so every group settles within about 2 ns at ss, -40 C.
-* bit 7: 12 um for 128 units
-XMhn7 bot7 sel7 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMhp7 bot7 sel_b7 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMln7 bot7 sel_b7 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMlp7 bot7 sel7 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* bit 6: 6 um for 64 units
-XMhn6 bot6 sel6 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMhp6 bot6 sel_b6 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMln6 bot6 sel_b6 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMlp6 bot6 sel6 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* bit 5: 3 um for 32 units
-XMhn5 bot5 sel5 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMhp5 bot5 sel_b5 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMln5 bot5 sel_b5 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMlp5 bot5 sel5 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* bit 4: 1.5 um for 16 units
-XMhn4 bot4 sel4 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMhp4 bot4 sel_b4 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMln4 bot4 sel_b4 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMlp4 bot4 sel4 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* bit 3: 0.75 um, well inside 2 ns
-XMhn3 bot3 sel3 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMhp3 bot3 sel_b3 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMln3 bot3 sel_b3 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMlp3 bot3 sel3 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* bit 2: 0.75 um, well inside 2 ns
-XMhn2 bot2 sel2 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMhp2 bot2 sel_b2 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMln2 bot2 sel_b2 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMlp2 bot2 sel2 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* bit 1: 0.75 um, well inside 2 ns
-XMhn1 bot1 sel1 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMhp1 bot1 sel_b1 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMln1 bot1 sel_b1 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMlp1 bot1 sel1 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* bit 0: 0.75 um, well inside 2 ns
-XMhn0 bot0 sel0 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMhp0 bot0 sel_b0 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMln0 bot0 sel_b0 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMlp0 bot0 sel0 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* Widths follow the group's capacitance down to bit 4, and are twice what the units alone need, because
+* the drawn bottom-plate wiring adds 30% to bit 7 and up to 3.4 times the units' own capacitance to bits 3 to 0.
+* bit 7: 24 um for 128 units
+XMhn7 bot7 sel7 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMhp7 bot7 sel_b7 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMln7 bot7 sel_b7 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMlp7 bot7 sel7 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* bit 6: 12 um for 64 units
+XMhn6 bot6 sel6 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMhp6 bot6 sel_b6 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMln6 bot6 sel_b6 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMlp6 bot6 sel6 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* bit 5: 6 um for 32 units
+XMhn5 bot5 sel5 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMhp5 bot5 sel_b5 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMln5 bot5 sel_b5 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMlp5 bot5 sel5 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* bit 4: 3 um for 16 units
+XMhn4 bot4 sel4 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMhp4 bot4 sel_b4 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMln4 bot4 sel_b4 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMlp4 bot4 sel4 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* bit 3: 1.5 um
+XMhn3 bot3 sel3 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMhp3 bot3 sel_b3 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMln3 bot3 sel_b3 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMlp3 bot3 sel3 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* bit 2: 1.5 um
+XMhn2 bot2 sel2 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMhp2 bot2 sel_b2 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMln2 bot2 sel_b2 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMlp2 bot2 sel2 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* bit 1: 1.5 um
+XMhn1 bot1 sel1 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMhp1 bot1 sel_b1 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMln1 bot1 sel_b1 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMlp1 bot1 sel1 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* bit 0: 1.5 um
+XMhn0 bot0 sel0 tap_hi vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMhp0 bot0 sel_b0 tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMln0 bot0 sel_b0 tap_lo vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMlp0 bot0 sel0 tap_lo vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * RESET OF THE FLOATING NODE
 * 8 um puts the time constant of about 0.9 pF under 3 ns at ss, -40 C, so no residue of the last bit

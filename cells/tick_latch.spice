@@ -2,17 +2,20 @@
 
 * CROSS-COUPLED PAIR
 * low-Vt devices, because at ss_cold the regular pfet is nearly off with vdd/2 on its gate
-* 0.75 um2 nfet and 2.8 um2 pfet gate a side set the offset sigma near 5 mV
-* pfet 2.7x nfet puts V_M near vdd/2, where both nodes sit at release
+* 0.75 um2 nfet and 3.15 um2 pfet gate a side hold the offset sigma to 7 mV
+* pfet 0.1 um over its minimum length: held with Vgs near 0, the 0.35 um pfet drained 14% of the
+* injected step before start at ff, 105 C, and the longer one's higher Vt cuts that to 1.5%
+* pfet 7 um wide keeps tau under 100 ps at ss and V_M at 0.48 vdd, and a wider one loads q and lowers the LSB
 XMn1 q qb vssx vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMp1 q qb vddx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp1 q qb vddx vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.45 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMn2 qb q vssx vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMp2 qb q vddx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp2 qb q vddx vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.45 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * VIRTUAL RAILS
-* header and footer drop under 50 mV at the peak regeneration current
-XMhead vddx en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMfoot vssx en_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* header and footer at twice the width that holds the drop under 50 mV at the peak regeneration current,
+* because the narrower ones cost 6 ps of tau at ss, which the longer pair pfet cannot spare
+XMhead vddx en_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMfoot vssx en_late vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RAIL COLLAPSE TO VREF
 * low-Vt gates: at ss_cold standard-Vt ones are nearly off with vref on both sides

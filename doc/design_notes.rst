@@ -38,13 +38,93 @@ Standard-Vt bottom-plate switches at mid-rail
 The array's switches pass tap_lo and tap_hi, both near vdd/2. Standard-Vt gates reach about
 1 Mohm um there at ss, -40 C. They are now low-Vt transmission gates sized with their group.
 
-Held latch leaks the injected step at ff, 105 C, 1.62 V
---------------------------------------------------------
-With q and qb floating between inj and start, the low-Vt pair conducts in weak inversion and the
-step at q - qb falls by about 15% in 9.5 ns at ff, 105 C, 1.62 V. The ``inject`` bench samples at
-the moment start would rise, so its LSB is what the latch resolves. At that crossing it is 0.295 mV
-(0.271 mV with cap low), under the 0.3 mV floor. This crossing is outside the locked corners and is
-listed in ``signoff/pending`` until the corners are closed.
+Held step drained by the pair pfet
+----------------------------------
+Between inj and start the rails sit at vref, and the injection lifts both q and qb by about 22 mV
+at ff, 105 C, 1.62 V, because every bottom plate of one array or the other moves to tap_hi. The pair
+pfet whose source is the higher node then conducts with its Vgs near zero. A four-code cut of
+``inject`` (codes 0, 127, 128 and 255) with the device currents saved showed 31 nA in that pfet at
+code 255, against picoamps in the pair nfets, the equaliser and the collapse switches. The
+8 um by 0.35 um low-Vt pfet sat at its minimum length, where its Vt rolls off, and the step fell by
+14% between 2 ns and 9.5 ns after inj.
+
+The pair pfet is now 7 um by 0.45 um, and the step falls by 1.5% over the same time. Its gate area
+rises from 2.8 to 3.15 um2, which leaves the LSB at tt within 0.1%. The first attempt changed the
+pfet alone and raised tau to 101.0 ps at ss_cold and 102.5 ps at ss_hot, over the stretch row's
+100 ps. Doubling the header and footer to 16 um and 8 um, which do not load q, brought tau back to
+94.6 ps and 96.0 ps. A wider pfet at 0.45 um would also do that, but 8 um already cost about 3% of the
+LSB at ff, 105 C, 1.62 V with cap low.
+
+All figures are from the schematic. Before is the 8 um by 0.35 um pfet with the 8 um header and 4 um
+footer, and the same decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 30
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - LSB at ff, 105 C, 1.62 V, cap low
+     - 0.260 mV
+     - 0.309 mV
+     - ``inject`` at that crossing (after: ``make crossings``)
+   * - DNL at ff, 105 C, 1.62 V, cap low
+     - 0.358 LSB
+     - 0.036 LSB
+     - ``inject`` at that crossing
+   * - LSB at ff, -40 C, 1.98 V, cap high
+     - 0.462 mV
+     - 0.462 mV
+     - ``inject`` at that crossing
+   * - LSB at tt, ss_cold, ss_hot, ff_cold
+     - 0.388, 0.372, 0.365, 0.401 mV
+     - 0.387, 0.371, 0.365, 0.401 mV
+     - end points of ``inject`` (before: of the four-code cut)
+   * - tau at tt, ss_cold, ss_hot, ff_cold
+     - 55.2, 72.4, 83.5, 36.2 ps
+     - 61.8, 94.6, 96.0, 39.2 ps
+     - ``signoff sim signoff/tick.toml latch_tau``
+   * - least tau over the TDC bin
+     - 1.64 (ff_cold)
+     - 1.77 (ff_cold)
+     - ``latch_tau`` over ``tdc_bin``
+   * - least common mode after release
+     - 0.73 V
+     - 0.705 V (ss_cold)
+     - ``latch_tau``
+   * - offset sigma, least margin of 30 samples at tt
+     - 7.0 mV
+     - 6.96 mV, 35.2 mV
+     - ``signoff sim signoff/tick.toml meta --corner tt --samples 30``
+
+Drawn latch and array take a quarter of the LSB
+------------------------------------------------
+The extracted latch carries about 15.5 fF of wiring on each of q and qb (7.7 fF to other nets and
+twice the 3.95 fF between q and qb), which the schematic did not have. With the extracted latch and
+array in the whole-circuit configuration, the coupling ratio fell by about a quarter and the LSB
+read 0.288, 0.283, 0.279 and 0.288 mV at tt, ss_cold, ss_hot and ff_cold, under the 0.3 mV floor
+(``signoff sim signoff/tick.toml inject`` at the four corners). A larger C_s would have restored
+the ratio but also loaded q, and the extracted tau at ss_cold was already near 125 ps.
+
+The divider now has 60 units with the taps two units either side of vref, so the tap difference is
+4/60 of vdd instead of 2/42, 1.40 times larger. The LSB of the same run is 0.403, 0.396, 0.391 and
+0.403 mV. The longer tap legs first left 3.1% and 3.3% of the tap step unsettled at start at
+ss_cold and ss_hot. Units 2.2 um wide instead of 1.41 um bring that to 0.79% and 0.72% (78 uA in the
+string at tt). The arrays' own configuration now simulates them against the extracted latch, since
+the latch's schematic without its wiring read the LSB a third high there. All figures are from the
+extracted latch and arrays.
+
+Bottom-plate wiring slows the small bits
+----------------------------------------
+The drawn array adds 30% to bit 7's bottom-plate capacitance and 1.25 to 3.4 times the units' own
+to bits 3 to 0. With the schematic's switch sizes the small bits had not settled at start at
+ss_cold, and the DNL of the extracted array was 0.27 LSB there against 0.022 on the schematic
+(``signoff run signoff/tick_inject.toml``). On a copy of the ss_cold deck, bits 3 to 0 at 1.5 um
+gave 0.138 LSB and every switch doubled gave 0.041 LSB. Every bottom-plate switch is now twice its
+former width, and the whole-circuit configuration reads 0.049 LSB at ss_cold and 0.040 at ss_hot
+with the extracted blocks.
 
 Code edges against inj
 ----------------------

@@ -118,3 +118,67 @@ is not built yet, that part is named and the finding is on the pending list in `
      - Each counter's clock is gated by stop at its own tap, so the counter whose edge is far from
        stop holds a clean count.
      - ``tdc_bin`` sweep and the project's ``tdc_monotonic`` row at every corner.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read again with its netlists, benches and records, and three short
+benches were rerun at tt with one element added. The findings below were fixed in the second step.
+Figures are from the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - tau was taken from the nominal mid-code, not from the latch's own balance point
+     - The two-point estimate at codes 130 and 150 read 128.8 ps with 1 fF added to q alone and
+       45.5 ps with 1 fF on qb, for a latch of about 55 ps. 1 fF moves the balance point by
+       0.63 mV, and an extracted latch carries imbalances of that size.
+     - serious
+     - ``latch_tau`` bisects to the balance code in the same run, times t_d 2 and 24 codes beyond
+       the two codes that bracket it, and fits t_d = a - tau ln|dV - V_os| with V_os searched
+       inside that bracket (``tick/tau.py``). Its stop node carries the TDC's own stop input.
+     - ``latch_tau`` at every corner. At tt (``signoff sim`` of the bench and of two copies with one
+       1 fF capacitor added): 55.11 ps balanced, 55.88 ps with 1 fF on q, 56.00 ps with 1 fF on
+       qb, offsets -0.07, +0.65 and -0.74 mV; both within 1.7% of the balanced figure.
+   * - 15
+     - No block bench gave the model the dead time that makes up most of t_d
+     - Over 1 to 20 mV, t_d runs from 37 to 30 units at tt with about 27 units of dead time, and
+       the model must hold that to about half a unit.
+     - serious
+     - ``tdc_bin`` prints ``decode_origin_units``, the decoded code less the start-to-stop time at
+       the pins in bins, and ``latch_tau`` drives the TDC's own stop load.
+     - ``tdc_bin`` at every corner: -5.547 units at tt and -6.797 at ss_cold
+       (``signoff sim signoff/tick.toml tdc_bin --corner tt,ss_cold``).
+   * - 16
+     - The TDC stop sweep missed the laps where t_d lies
+     - The main run's t_d sits at 27 to 45 units (1.5 to 2.5 laps) but the sweep covered 2 to 4
+       laps, so counter B's step near code 27 was never swept.
+     - minor
+     - The sweep places stop from 1.25 to 3 laps after start in quarter bins (22.5 to 54 units,
+       126 steps), through counter B's steps at 27 and 45 and counter A's at 36.
+     - ``tdc_monotonic`` at every corner: 0 units at tt and ss_cold in the run above.
+   * - 17
+     - The recorded run times were waits for cores
+     - The README gave the main run 27 to 32 min from the run folders of a CI run in which
+       benches queue for cores. Run alone it takes about 8 CPU min at tt.
+     - minor
+     - Bench times are CPU (user) times of one process tree, measured by ``make times``
+       (``tick/bench_times.py``, one ``signoff sim`` a bench and corner).
+     - The README's run-time table.
+   * - 18
+     - ``make main`` lost results on a mistyped corner
+     - ``make main CORNER=nokit`` emptied the previous run before failing, and a second corner
+       replaced the first.
+     - minor
+     - ``tick/main_run.py`` checks the corner, the kit and the tools before anything runs, keeps
+       each corner in ``build/main/CORNER/``, prints the bits done of 96 while it runs, and ends
+       with the figures and the table's path.
+     - ``tests/test_main_run.py``.

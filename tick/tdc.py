@@ -182,10 +182,10 @@ def figures(steps, timing=None):
     if low:
         raise ValueError(f"done is low at step {low[0]} ({len(low)} steps in all)")
     codes = [decode(fine, a, b, n) for fine, a, b, _ in steps]
-    # Two periods are 4N bins, so a stuck or dead TDC shows as a short span rather than as zero error.
+    # The sweep covers 3.5N bins, so a stuck or dead TDC shows as a short span rather than as zero error.
     span = max(codes) - min(codes)
     if span < 3 * n:
-        raise ValueError(f"the codes span {span} bins, short of the {4 * n} that two ring periods give")
+        raise ValueError(f"the codes span {span} bins, short of the {3 * n} that the sweep must cover")
     results = {"monotonic_error_units": monotonic_error(codes), "decoded_steps": len(codes)}
     if timing is not None:
         results["decode_origin_units"] = round(decode_origin(codes, *timing, n), 3)
