@@ -169,6 +169,75 @@ Each change and the time it gave is in the README's budget table. The run remain
 budget, because each clock edge still costs about 25 steps and the TDC's kit flops are half of the
 1100 transistors.
 
+TDC kit flops too slow with real capacitance
+--------------------------------------------
+The kit's standard-cell SPICE carries no junction areas, and the TDC's tap buffers and counters were
+tuned against it. With the 22 kit flops replaced by their Magic-extracted netlists (``signoff
+extract``), neither coarse counter counted at ss_cold in ``tdc_bin``. Counter A's first clock pulse
+was about 210 ps wide and counter B's first low pulse about 310 ps, and the extracted dfrtp_1 toggles
+on neither. In one of the 126 steps a sampling flop still read 0.57 vdd 3 ns after stop. At tt the
+same substitution gave a monotonic error of 17 units.
+
+The flops are now our own devices inside tick_tdc, each with its junction areas. The nine sampling
+flops are static master-slave flops of 16 devices. The counter bits are single-phase toggle bits of
+13 devices, whose clear also blocks a clock edge that comes during it, and done is the same bit with
+its input node charged while stop is low. Each counter clock is a NAND and a 2x inverter gated by
+stop_m. The TDC falls from 700 to 435 devices, and the tap buffers are no longer skewed.
+
+Three things failed on the way. A NOR gate with the new clock load left counter A a 152 ps pulse at
+ss_cold, and the bit read 0.47 vdd. A 1 um long keeper in the sampling flop's slave held every fine
+output at its start value at ss_cold. With the master gate's pfet on stop_s, the flops took falling
+taps 1.6 bins before rising ones at tt and the decode stepped back one unit. The slave now has clocked
+feedback, the master gate's pfet closes a stage after its nfet, on stop_bb, so a rising tap still
+passes while a falling one is cut, and tap 0's buffer pfet is 4x because r0 falls through the NAND's
+series pair. Before that last change tap 0 rose about a bin late and position 1 of each lap went
+missing at ss_cold.
+
+All figures after are from the schematic, ``signoff sim signoff/tick.toml tdc_bin --corner
+tt,ss_cold,ss_hot,ff_cold``, and ``main`` at tt. Before is the kit's plain netlists, except where
+the extracted ones are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - bin at tt, ss_cold, ss_hot, ff_cold
+     - 30.0, 41.5 ps (tt, ss_cold)
+     - 30.2, 41.7, 42.7, 22.2 ps
+     - ``tdc_bin``
+   * - monotonic error, four corners
+     - 17 units at tt, no count at ss_cold (extracted)
+     - 0, 0, 0, 0 units
+     - ``tdc_bin``
+   * - range at tt, ss_cold, ss_hot, ff_cold
+     - 34.6, 47.8 ns (tt, ss_cold)
+     - 34.8, 48.0, 49.1, 25.6 ns
+     - ``tdc_bin``
+   * - decode origin at tt, ss_cold
+     - -5.55, -6.80 units
+     - -4.63, -5.89 units
+     - ``tdc_bin``
+   * - each counter's step after its tap edge
+     - within 2 bins
+     - A up to 1 bin, B up to 2.25 bins
+     - ``tdc_bin``, all four corners
+   * - CPU of ``tdc_bin``
+     - 4.3 min a corner
+     - 2.4 min a corner
+     - ``tdc_bin``, user time
+   * - td_rise, bits_differ, timeouts at tt
+     - not rerun
+     - 14 units, 1, 0
+     - ``signoff sim signoff/tick.toml main --corner tt``
+   * - CPU of ``main`` at tt, 12 bits, both run side by side
+     - 2.17 min
+     - 1.85 min
+     - ``main`` with TICK_MAIN_BITS=12, user time
+
 ngspice and d_cosim traps
 -------------------------
 - ``>`` in a ``.control`` expression is a redirection. Comparisons use ``gt`` and ``lt``.

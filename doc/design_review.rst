@@ -30,7 +30,7 @@ is not built yet, that part is named and the finding is on the pending list in `
      - Wn 1 um and Wp 2.5 um at 0.15 um give about 16 mV sigma, and the worst of 30 samples exceeds
        the 29 to 33 mV that the span allows.
      - serious
-     - 0.75 um2 of nfet and 2.8 um2 of pfet gate a side, so C_q is near 30 fF.
+     - 0.75 um2 of nfet and 3.15 um2 of pfet gate a side, so C_q is near 30 fF.
      - ``meta`` bench (``meta_margin_mc``, 30 samples), which prints the offset in mV.
    * - 3
      - Nothing bounds tau against the TDC bin
@@ -182,3 +182,58 @@ Figures are from the schematic unless a row says otherwise.
        each corner in ``build/main/CORNER/``, prints the bits done of 96 while it runs, and ends
        with the figures and the table's path.
      - ``tests/test_main_run.py``.
+   * - 19
+     - The README did not serve a newcomer
+     - It gave no port list, no tool versions, no key to the per-bit table, and not the state of
+       every row of the specification.
+     - minor
+     - The README carries port tables of tick_core and tick_ctrl, a prerequisites table, a legend
+       for the per-bit table and the status of every row.
+     - The README.
+   * - 20
+     - The kit's standard-cell netlists carry no junction areas
+     - The TDC's tap alignment and counters were tuned against the kit flops' plain netlists. With
+       the kit cells replaced by their Magic extractions (``signoff extract``), ``tdc_bin`` gave a
+       monotonic error of 17 units at tt (bin 30.1 ps), and at ss_cold neither counter counted: the
+       first counter clock pulses (about 210 ps and 310 ps) are too short for the extracted dfrtp_1.
+     - serious
+     - The 22 kit flops are replaced by flops of our own inside tick_tdc, each MOS with its junction
+       areas (static master-slave samplers, single-phase toggle counter bits, NAND-gated counter
+       clocks). ``tdc_bin`` gives a monotonic error of 0 at the four corners and a bin of 41.7 ps at
+       ss_cold.
+     - ``tdc_bin`` at every corner (``tdc_monotonic``, ``tdc_bin``, ``tdc_range``).
+   * - 21
+     - A few attofarads of code-dependent coupling onto q equal one unit once the arrays are drawn
+     - The arrays carry code and ~code, so a parasitic from bit i's nets onto f or q adds in q - qb:
+       about 0.12 fF between bot7 and q's route is about one LSB of DNL at the major carry.
+     - serious
+     - In the drawn array no sel, code, inj or bottom-plate net couples to out or f except through
+       each unit's identical plate (0.277 to 0.280 fF a unit to f), f joins on met4 columns and a
+       strip in every row gap, and the sel pairs run outside the array.
+     - ``inject_dnl`` on the extracted array at the four corners (``signoff/tick_inject.toml`` and
+       the whole-circuit configuration), and ``inject_dnl_mc`` over 30 mismatch samples.
+   * - 22
+     - The held latch leaks the injected step
+     - At ff, 105 C, 1.62 V the LSB read 0.295 mV (0.271 mV with cap low) against the 0.3 mV floor,
+       and a larger tap ratio moves the failure to the fast, cold, high-supply crossing.
+     - serious
+     - The pair pfet whose Vgs sits near zero during the hold is 0.45 um long instead of 0.35 um,
+       and the header and footer are doubled to keep tau (``doc/design_notes.rst``).
+     - The project's row ``inject_lsb_ff_hot`` (ff_cold at 105 C and 1.62 V) and ``make crossings``
+       (``doc/crossings.rst``).
+   * - 23
+     - Circuit faults stop reaching the simulation once a block is drawn
+     - A patch to ``cells/tick_inject.spice`` alone leaves the extracted array unchanged, so the
+       planted DNL fault would no longer be caught.
+     - serious
+     - ``swap_inject_bits`` patches the schematic and ``layout/core.py`` alike and rebuilds with
+       ``make layout``, so LVS still matches and the extracted array carries the slip.
+     - The fault run of ``signoff/tick.toml``.
+   * - 24
+     - The drawn latch and array carry more node capacitance than the schematic estimate
+     - The extracted latch adds about 15.5 fF to each of q and qb, and with both blocks extracted
+       the LSB read 0.279 to 0.288 mV at the four corners.
+     - serious
+     - Taps 4/60 of vdd apart (was 2/42), units 2.2 um wide to keep the taps settling, and the
+       arrays' own configuration simulated against the extracted latch.
+     - ``inject_lsb`` in all three configurations and ``inject_lsb_ff_hot``.

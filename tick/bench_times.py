@@ -6,16 +6,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-# configuration, bench, corners, mismatch samples
+# configuration, bench, corners, mismatch samples, further arguments
 RUNS = (
-    ("signoff/tick.toml", "latch_tau", CORNERS, 0),
-    ("signoff/tick.toml", "tdc_bin", CORNERS, 0),
-    ("signoff/tick.toml", "inject", CORNERS, 0),
-    ("signoff/tick.toml", "meta", CORNERS, 0),
-    ("signoff/tick.toml", "meta", ("tt",), 30),
-    ("signoff/tick.toml", "main", CORNERS, 0),
-    ("signoff/tick_latch.toml", "latch_tau", CORNERS, 0),
-    ("signoff/tick_inject.toml", "inject", CORNERS, 0),
+    ("signoff/tick.toml", "latch_tau", CORNERS, 0, ()),
+    ("signoff/tick.toml", "tdc_bin", CORNERS, 0, ()),
+    ("signoff/tick.toml", "inject", CORNERS, 0, ()),
+    ("signoff/tick.toml", "inject", ("ff_cold",), 0, ("--at", "temp=105", "--at", "vdd=1.62")),
+    ("signoff/tick.toml", "meta", CORNERS, 0, ()),
+    ("signoff/tick.toml", "meta", ("tt",), 30, ()),
+    ("signoff/tick.toml", "inject_carry", ("tt",), 30, ()),
+    ("signoff/tick.toml", "main", CORNERS, 0, ()),
+    ("signoff/tick_latch.toml", "latch_tau", CORNERS, 0, ()),
+    ("signoff/tick_inject.toml", "inject", CORNERS, 0, ()),
 )
 
 
@@ -53,13 +55,14 @@ def main(argv=None):
     folder = ROOT / "build/times"
     folder.mkdir(parents=True, exist_ok=True)
     jobs = []
-    for config, bench, corners, samples in RUNS:
+    for config, bench, corners, samples, extra in RUNS:
         for corner in corners:
             suffix = f" {samples} samples" if samples else ""
+            suffix += "".join(f" {word}" for word in extra if word != "--at")
             name = f"{Path(config).stem} {bench} {corner}{suffix}"
-            out = folder / f"{Path(config).stem}.{bench}.{corner}.{samples}"
+            out = folder / f"{Path(config).stem}.{bench}.{corner}.{samples}{'.at' if extra else ''}"
             command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
-                       "--out", str(out)]
+                       "--out", str(out), *extra]
             jobs.append((name, command, folder / f"{out.name}.log"))
     failed = 0
     lines = ["| Run | CPU (user) min | Wall min | Exit |", "|---|---|---|---|"]
