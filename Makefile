@@ -61,6 +61,7 @@ signoff: setup rtl extract
 # The block benches once at the supply, temperature and passive crossings, outside CI (tens of CPU minutes)
 crossings: setup extract
 	$(SIGNOFF) sim benches/crossings.toml latch_tau tdc_bin inject meta --out build/crossings -j 3
+	@cat build/crossings/spec/table.md
 	$(PYTHON) -m tick.crossings
 
 # BENCH TIMES

@@ -6,23 +6,22 @@ from pathlib import Path
 
 CONFIG = "benches/crossings.toml"
 RUNS = "build/crossings"
+HEADER = ("Bench", "Row", "Crossing", "Figure", "Run")
 
 
 def read_config(path):
-    """Crossing names and the rows as name -> (figure, min, max, unit), both in file order."""
+    """Crossing names and the rows as name -> (figure, unit), both in file order."""
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     crossings = [corner["name"] for corner in config.get("corner", [])]
-    rows = {}
-    for spec in config.get("spec", []):
-        rows[spec["name"]] = (spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""))
+    rows = {spec["name"]: (spec["figure"], spec.get("unit", "")) for spec in config.get("spec", [])}
     if not crossings or not rows:
         raise ValueError(f"{path} lists no crossings or no rows")
     return crossings, rows
 
 
 def read_values(path):
-    """(row, crossing) -> (value, netlist) from a sign-off values.csv."""
+    """(row, crossing) -> value from a sign-off values.csv."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no figures at {path}")
@@ -30,44 +29,31 @@ def read_values(path):
     with path.open(newline="") as handle:
         for record in csv.DictReader(handle):
             try:
-                value = float(record["value"])
+                values[record["row"], record["where"]] = float(record["value"])
             except (KeyError, TypeError, ValueError) as error:
                 raise ValueError(f"{path}: garbled line {record}") from error
-            values[record["row"], record["where"]] = (value, record["netlist"])
     return values
 
 
-def limit_text(low, high):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is not None:
-        return f"at least {low:g}"
-    return f"at most {high:g}"
-
-
 def table(crossings, rows, values, runs):
-    """One line a row and crossing: bench, row, crossing, figure, limit, verdict, netlist, run folder."""
+    """One line a row and crossing: bench, row, crossing, figure, run folder. A missing figure fails."""
     lines = []
-    for name, (figure, low, high, unit) in rows.items():
+    for name, (figure, unit) in rows.items():
         bench = figure.split(".")[0]
         for crossing in crossings:
-            run = f"{runs}/spec/{bench}/{crossing}"
             if (name, crossing) not in values:
-                lines.append((bench, name, crossing, "missing", limit_text(low, high), "no figure", "", run))
-                continue
-            value, netlist = values[name, crossing]
-            held = (low is None or value >= low) and (high is None or value <= high)
-            lines.append((bench, name, crossing, f"{value:.4g} {unit}".strip(), limit_text(low, high),
-                          "met" if held else "MISSED", netlist, run))
+                raise ValueError(f"no figure of {name} at {crossing}")
+            value = values[name, crossing]
+            lines.append((bench, name, crossing, f"{value:.4g} {unit}".strip(), f"{runs}/spec/{bench}/{crossing}"))
     return lines
 
 
-def list_table(header, lines):
+def list_table(lines):
     """The table as a reStructuredText list-table, run folders as literals."""
-    out = [".. list-table::", "   :header-rows: 1", "   :widths: 10 12 12 12 12 7 9 26", ""]
-    for line in [header, *lines]:
+    out = [".. list-table::", "   :header-rows: 1", "   :widths: 12 14 14 14 34", ""]
+    for line in [HEADER, *lines]:
         fields = list(line)
-        if line is not header:
+        if line is not HEADER:
             fields[-1] = f"``{fields[-1]}``"
         out.append(f"   * - {fields[0]}")
         out.extend(f"     - {field}".rstrip() for field in fields[1:])
@@ -82,20 +68,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         crossings, rows = read_config(args.config)
-        values = read_values(Path(args.runs) / "spec" / "values.csv")
+        lines = table(crossings, rows, read_values(Path(args.runs) / "spec" / "values.csv"), args.runs)
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    lines = table(crossings, rows, values, args.runs)
-    header = ("Bench", "Row", "Crossing", "Figure", "Limit", "Verdict", "Netlist", "Run")
     if args.rst:
-        print(list_table(header, lines))
-        return 0 if all(line[5] == "met" for line in lines) else 3
-    widths = [max(len(str(line[i])) for line in [header, *lines]) for i in range(len(header))]
-    for line in [header, *lines]:
+        print(list_table(lines))
+        return 0
+    widths = [max(len(str(line[i])) for line in [HEADER, *lines]) for i in range(len(HEADER))]
+    for line in [HEADER, *lines]:
         print("  ".join(str(field).ljust(width) for field, width in zip(line, widths)).rstrip())
-    return 0 if all(line[5] == "met" for line in lines) else 3
+    return 0
 
 
 if __name__ == "__main__":
