@@ -238,6 +238,77 @@ the extracted ones are named.
      - 1.85 min
      - ``main`` with TICK_MAIN_BITS=12, user time
 
+Counter counts lost after stop at ff, 105 C
+-------------------------------------------
+The counter bits and done were dynamic. After stop the output of a bit whose clock was low had no
+driver, and a bit whose clock was high held its evaluate node on its own capacitance. At ff, 105 C
+leakage moved both within the 18 ns that tick_ctrl waits before reading. A deck with the ``tdc_bin``
+cells at ff, 105 C, res and cap low, stop 3 ns after start, read 19 ns after stop gave coarse_a5
+0.80 V at 1.62 V where it never toggled, and coarse_a4 and coarse_a5 0.62 and 0.59 V at 1.98 V. All
+three bits had their clocks high. With stop held and the read at 25 ns, coarse_a5 read 0.66 V at
+1.62 V, and coarse_a3, a4, a5 and coarse_b0 read 0.22, 0.43, 0.39 and 0.20 V at 1.98 V.
+
+Every bit and done now has two keepers and is static. The output keeper is a pair of minimum
+series stacks from the bit's inverter, gated by the clock and its complement, so it holds only
+while the clock is low and nothing else drives the output. The evaluate node has its own minimum
+inverter and a 1 um long keeper pair, whose nfet goes through the clocked evaluate device. The
+clear pulls that inverter's output low, so the keeper lets the clear raise the evaluate node.
+Bits a5 and b5 and done gained the inverter the other bits already had. The TDC grows by 123
+devices to 558.
+
+Two things failed on the way. Keepers 1 um long that held the output from its inverter at all
+times, with the evaluate node held from the output, left bit 0's output at 0.79 V during a clock
+pulse at ss_cold, since the keeper's nfet outran the output pfet. With stop 16 laps after start
+the counters read 0, ``tdc_bin`` gave a monotonic error of 17 units at tt and ff_cold, and at
+ss_cold the codes spanned 17 of the 27 bins the sweep must cover. With the evaluate node held by
+its own inverter, the same output keeper still lost bit 0's rise, and the evaluate keeper held a
+low at 0.55 V against the clear, so a bit cleared with its clock high came back set.
+
+The figures at ff, 105 C are from the schematic, in the deck above at both supplies. The rest are
+from the schematic, ``signoff sim signoff/tick.toml tdc_bin --corner tt,ss_cold,ss_hot,ff_cold``
+and ``signoff sim benches/crossings.toml tdc_bin --corner ff_hot_low,ss_cold_low``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - worst coarse bit or done, 19 ns after stop, 1.62 and 1.98 V
+     - 0.80 V on a 0 at 1.62 V, 0.62 V on a 0 at 1.98 V
+     - within 1.2 mV of its rail
+     - ff, 105 C deck
+   * - worst coarse bit or done, 3 to 25 ns after stop, 1.62 and 1.98 V
+     - 0.66 V on a 0 at 1.62 V, 0.43 V on a 0 at 1.98 V, at 25 ns
+     - within 3.9 mV of its rail
+     - ff, 105 C deck, stop held
+   * - bin at tt, ss_cold, ss_hot, ff_cold
+     - 30.2, 41.7, 42.7, 22.2 ps
+     - 30.2, 41.7, 42.7, 22.2 ps
+     - ``tdc_bin``
+   * - monotonic error, four corners
+     - 0, 0, 0, 0 units
+     - 0, 0, 0, 0 units
+     - ``tdc_bin``
+   * - range at tt, ss_cold, ss_hot, ff_cold
+     - 34.8, 48.0, 49.1, 25.6 ns
+     - 34.8, 48.0, 49.1, 25.6 ns
+     - ``tdc_bin``
+   * - decode origin at tt, ss_cold
+     - -4.63, -5.89 units
+     - -4.61, -6.08 units
+     - ``tdc_bin``
+   * - bin, monotonic error, range at ff_hot_low, ss_cold_low
+     - 31.9, 41.7 ps, 0, 0 units, 36.7, 48.0 ns
+     - 31.9, 41.7 ps, 0, 0 units, 36.7, 48.0 ns
+     - ``crossings.toml tdc_bin``
+   * - CPU of ``tdc_bin`` at tt
+     - 2.04 min
+     - 2.60 min
+     - ``tdc_bin`` at tt, user time, run one after the other
+
 ngspice and d_cosim traps
 -------------------------
 - ``>`` in a ``.control`` expression is a redirection. Comparisons use ``gt`` and ``lt``.

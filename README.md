@@ -4,8 +4,8 @@ olona-tick is a true random number generator for a SKY130 radio SoC, supplying p
 keys. Each bit comes from a cross-coupled latch that is collapsed to mid-rail, given a small
 differential charge by an 8-bit injection code, and released. A ring TDC measures how long the
 latch takes to resolve, t_d = tau ln(K dVf/dVi). The grader keeps a bit only when t_d reaches a
-threshold, and a loop (still to be built) moves the code to maximise the mean t_d. Neither looks at
-bit values, so a bit forced by a PA burst or a droop resolves quickly and is dropped instead of
+threshold, and a loop (still to be built) will move the code to maximise the mean t_d. Neither
+looks at bit values, so a bit forced by a PA burst or a droop resolves quickly and is dropped instead of
 passing as random. The design follows the resolution-time quality control of Tokunaga, Blaauw and
 Mudge, "True Random Number Generator With a Metastability-Based Quality Control" (IEEE JSSC, 2008),
 Sections II and III.
@@ -29,104 +29,234 @@ the temperature range -40 C to 105 C.
 
 | Block | File | Contents |
 |---|---|---|
-| tick_latch | cells/tick_latch.spice | Low-Vt cross-coupled pair on virtual rails, header and footer from one start stage, rail collapse and equaliser to vref |
-| tick_inject | cells/tick_inject.spice | 255 unit MIMs in binary groups plus a termination unit, low-Vt bottom-plate switches, 30 fF series MIM to the latch node |
-| tick_divider | cells/tick_divider.spice | 42 res_high_po units, vref at vdd/2 with 3.2 pF, taps 2/42 of vdd apart with no decoupling |
+| tick_latch | cells/tick_latch.spice, drawn by layout/core.py | Low-Vt cross-coupled pair on virtual rails (nfet 3/0.25 um, pfet 7/0.45 um a side), header and footer from one start stage, rail collapse and equaliser to vref |
+| tick_inject | cells/tick_inject.spice, drawn by layout/core.py | 255 unit MIMs in binary groups plus a termination unit in common centroid with a dummy ring, low-Vt bottom-plate switches, 30 fF series MIM to the latch node |
+| tick_divider | cells/tick_divider.spice | 60 res_high_po units, vref at vdd/2 with 3.2 pF, taps 4/60 of vdd apart with no decoupling |
 | tick_detect | cells/tick_detect.spice | Skewed inverters (threshold 0.32 vdd) on q and qb, OR for stop, bit from the qb side |
-| tick_tdc | cells/tick_tdc.spice | 9-stage gated ring, buffered taps, 9 sampling flops, two 6-bit counters half a lap apart with stop-gated clocks, done flop |
+| tick_tdc | cells/tick_tdc.spice | 9-stage gated ring, buffered taps, 9 static master-slave sampling flops, two 6-bit toggle counters half a lap apart with stop-gated clocks, done bit; every flop our own, with junction areas |
 | tick_ctrl | rtl/tick_ctrl.sv | Phase sequencer, t_d decode, grading, timeout, output registers |
-| tick_core | cells/tick_core.spice | Top netlist with the estimated wire loads and the logic through d_cosim |
+| tick_core | cells/tick_core.spice | Top netlist with the logic through d_cosim and the estimated wire loads of the routes between blocks |
 
 No feedback amplifier or self-biased block is in the design, so no stability or start-up row
 applies.
 
+## Drawn core
+
+tick_latch and tick_inject are drawn by one gdstk script, `layout/core.py` (`make layout`), from
+Magic's device generators and the kit's standard cells placed by reference. signoff checks both with
+Magic and KLayout DRC and netgen LVS and extracts them with capacitance only, and every bench of the
+whole circuit simulates the extracted netlists.
+
+| tick_latch (26 um by 34 um) | tick_inject (one of two) |
+|---|---|
+| ![tick_latch](doc/tick_latch_layout.png) | ![tick_inject](doc/tick_inject_layout.png) |
+
+- The pair sits in common centroid, ABBA in one row for each device type with a dummy at each end,
+  and q and qb carry equal drain diffusion and equal routes to the top edge. The equaliser and
+  collapse switches sit on the axis, the kit-cell drivers beside the core.
+- The array is 16 by 16 unit MIMs of 1 um with a ring of dummies on vss. Bits 7, 6 and 5 take whole
+  rows mirrored about the centre, and bits 4 to 0 runs in the outer rows. f joins on met4 columns
+  and a strip in every row gap, so every unit sees the same parasitic to f. Cs sits at the edge on
+  the latch side, and the switches, drivers and sel pairs sit west of the array, away from f and out.
+- The pictures are made from the GDS by `make layout-plots` (`layout/plot.py`).
+
+## Ports
+
+tick_core is the analog top, with every block in transistors and tick_ctrl through d_cosim. Its
+pins are those of the whole-circuit run.
+
+| Pin | Width | Direction | Meaning | Unit and timing | Reset value |
+|---|---|---|---|---|---|
+| vdd | 1 | supply | Supply | 1.62 V to 1.98 V | |
+| vss | 1 | supply | Ground, the only net tapping the substrate | 0 V | |
+| clk | 1 | input | Bit-cycle clock, buffered inside by a kit clkbuf_2 | 50 MHz, four cycles a bit | |
+| q, qb | 1 each | inout | Latch nodes, brought out for testbenches only | V, collapsed to vref in the reset phase | vref |
+
+tick_ctrl, with the ring length N = 9 as drawn in tick_tdc:
+
+| Pin | Width | Direction | Meaning | Unit and timing | Reset value |
+|---|---|---|---|---|---|
+| clk | 1 | input | Bit-cycle clock | 50 MHz, rising edges start the phases | |
+| rst_n | 1 | input | Asynchronous reset, low active | released on the second clock edge after it rises | |
+| code_in | 8 | input | Injection code while the loop is off | LSB of the array, loaded at the reset edge | |
+| loop_en | 1 | input | Enables the code loop (the loop is not built yet, the pin is read by nothing) | | |
+| threshold | 11 | input | Grading threshold | TDC units, compared with td | |
+| set_len | 8 | input | Samples a loop set (not built yet, read by nothing) | 4 to 128 | |
+| fine | N | input | Sampled ring taps from tick_tdc, fine[0] first | static once done is set | |
+| coarse_a, coarse_b | 6 each | input | Lap counts of the two counters half a lap apart | ring periods | |
+| done | 1 | input | Set by stop, cleared by clr | passes two flops before use | |
+| bit_in | 1 | input | Latch decision from tick_detect (qb side) | read at the capture edge | |
+| eq | 1 | output | Equaliser and floating-node reset | high in the reset phase | 1 |
+| bias | 1 | output | Rail collapse to vref | high in the reset and inject phases | 1 |
+| start | 1 | output | Releases the latch rails and starts the ring | high in the resolve and capture phases | 0 |
+| inj | 1 | output | Moves each set bit's bottom plates to tap_hi | rises 10 ns after eq falls, falls at the reset edge | 0 |
+| clr | 1 | output | Clears the TDC counters and done | high in the reset phase | 1 |
+| code, code_b | 8 each | output | Code to the q array and its complement to the qb array | changes only at the reset edge | 0x00, 0xff |
+| bit_out | 1 | output | The latch's bit | registered with valid | 0 |
+| td | 11 | output | Resolution time 2N coarse + fine position | TDC units, 2047 on a timeout | 0 |
+| keep | 1 | output | td at or above threshold and done | registered with valid | 0 |
+| timeout | 1 | output | done was low at capture | registered with valid | 0 |
+| valid | 1 | output | One-cycle strobe of a new sample | once a bit, at the inject edge | 0 |
+| alarm | 1 | output | Loop alarm (the loop is not built yet, held low) | | 0 |
+
+## Prerequisites
+
+| Tool | Version used here | Why |
+|---|---|---|
+| ngspice | 45, with XSPICE d_cosim and KLU | every bench; d_cosim runs tick_ctrl in the whole circuit |
+| Icarus Verilog | 13.0 | the logic in d_cosim and the RTL bench; Icarus 12 fails on the bench |
+| Yosys | 0.69 with read_slang built in | synthesis check of tick_ctrl |
+| signoff | 1.6c | the project's sign-off (see Use) |
+| Magic | 8.3.629 | DRC and extraction of the drawn blocks (run by signoff) |
+| netgen | 1.5.321 | LVS of the drawn blocks (run by signoff) |
+| KLayout | 0.30.8, and the klayout module of $PYTHON_EXE | DRC of the drawn blocks (run by signoff), the layout pictures |
+| sky130A kit | under $PDK_ROOT, with sky130_fd_pr and sky130_fd_sc_hd | devices, models, standard cells |
+| Python | 3.11, packages pinned in requirements.txt (numpy, pytest, gdstk) | post scripts, tests, the layout script |
+
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas, estimated wire loads in
-tick_core), made by the named bench in the CI run of commit ebeb940 (`.ci/run` on a clean clone,
-`signoff run signoff/tick.toml`, SIGNOFF OPEN). The main run carries the seeded noise source sized
-from the latch's .noise, so its figures are estimates. Limits are the specification's, except the
-two rows marked as the project's own.
+Figures below come from the CI run of commit ba2020a (`.ci/run` on a clean clone with an empty
+HOME). signoff/tick.toml ended SIGNOFF OPEN with every
+built row met, and signoff/tick_inject.toml and signoff/tick_latch.toml ended SIGNOFF PASS. Each figure says where it comes from:
 
-| Row (limit) | Bench and figure | tt | ss_cold | ss_hot | ff_cold |
+- extracted: the block's own configuration (`signoff/tick_latch.toml`, `signoff/tick_inject.toml`),
+  with the drawn block extracted (capacitance only) and the other blocks as the extracted latch or
+  array and the schematics of the rest.
+- whole: `signoff/tick.toml`, with the latch and both arrays extracted and the divider, detector
+  and TDC as schematics (kit devices with junction areas, wire loads of the routes between blocks
+  estimated in tick_core).
+- estimate: the main run, which carries the seeded noise source sized from the latch's .noise.
+
+Limits are the specification's, except the rows marked as the project's own.
+
+| Row (limit) | Source, bench and figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| tau, ps (150 extracted; stretch 100) | latch_tau.tau_ps | 55.2 | 72.4 | 83.5 | 36.2 |
-| Common-mode minimum after release, V | latch_tau.cm_min_v | 0.845 | 0.734 | 0.782 | 0.902 |
-| TDC bin, ps (100) | tdc_bin.bin_ps | 30.1 | 41.5 | 42.5 | 22.1 |
-| TDC range, ns (own row, 20) | tdc_bin.range_ns | 34.6 | 47.8 | 48.9 | 25.4 |
-| Monotonic error, units (own row, 1) | tdc_bin.monotonic_error_units | 0 | 0 | 0 | 0 |
-| Injection LSB, mV (0.3 to 0.5) | inject.lsb_mv | 0.388 | 0.372 | 0.365 | 0.401 |
-| Injection DNL, LSB (0.99) | inject.dnl_lsb | 0.023 | 0.022 | 0.006 | 0.007 |
-| Tap error at start, % | inject.tap_error_pct | 0.009 | 0.109 | 0.051 | 0.008 |
-| Metastable margin, mV (10) | meta.margin_mv | 49.4 | 47.4 | 46.5 | 51.2 |
-| Metastable margin, 30 mismatch samples, mV (10) | meta.margin_mv | 35.7 worst | | | |
-| Offset, 30 mismatch samples, mV | meta.offset_mv | sigma 7.0, -13.0 to 13.1 | | | |
-| t_d rise, units (3) | main.td_rise_units (estimate) | 7 | 7 | 7 | 7 |
-| Bits differ at m -20 and m +20 (1) | main.bits_differ (estimate) | 1 | 1 | 1 | 1 |
-| Supply power, uW (500 at tt) | main.power_uw | 141 | 107 | 104 | 190 |
-| Noise at the decision, mV rms | main.noise_sigma_mv (.noise estimate) | 0.428 | 0.348 | 0.457 | 0.389 |
+| tau, ps (150; stretch 100) | extracted, latch_tau.tau_ps | 80.6 | 128.9 | 126.5 | 51.4 |
+| tau, ps | whole, latch_tau.tau_ps | 80.7 | 128.8 | 126.5 | 51.5 |
+| Latch offset from the fit, mV | whole, latch_tau.offset_mv | 1.00 | 0.92 | 0.80 | 1.17 |
+| Common-mode minimum after release, V | whole, latch_tau.cm_min_v | 0.809 | 0.707 | 0.749 | 0.871 |
+| TDC bin, ps (100) | whole, tdc_bin.bin_ps | 30.2 | 41.7 | 42.7 | 22.2 |
+| TDC range, ns (own row, 20) | whole, tdc_bin.range_ns | 34.8 | 48.0 | 49.1 | 25.6 |
+| Monotonic error, units (own row, 1) | whole, tdc_bin.monotonic_error_units | 0 | 0 | 0 | 0 |
+| TDC decode origin, units | whole, tdc_bin.decode_origin_units | -4.63 | -5.89 | -5.25 | -3.85 |
+| Injection LSB, mV (0.3 to 0.5) | extracted, inject.lsb_mv | 0.403 | 0.396 | 0.391 | 0.403 |
+| Injection DNL, LSB (0.99) | extracted, inject.dnl_lsb | 0.013 | 0.050 | 0.040 | 0.017 |
+| Injection LSB, mV (0.3 to 0.5) | whole, inject.lsb_mv | 0.403 | 0.396 | 0.391 | 0.403 |
+| Injection DNL, LSB (0.99) | whole, inject.dnl_lsb | 0.013 | 0.049 | 0.040 | 0.016 |
+| Tap error at start, % | whole, inject.tap_error_pct | 0.06 | 0.79 | 0.72 | 0.02 |
+| LSB at 105 C and 1.62 V, mV (own row at ff_cold, 0.3 to 0.5) | whole, inject.lsb_mv | | | | 0.308 |
+| Metastable margin, mV (10) | whole, meta.margin_mv | 49.3 | 48.9 | 48.3 | 49.0 |
+| Metastable margin, 30 mismatch samples, mV (10) | whole, meta.margin_mv | 37.5 least | | | |
+| Carry DNL, 30 mismatch samples, LSB (own row, 0.99) | whole, inject_carry.dnl_carry_lsb | 0.100 worst | | | |
+| t_d rise, units (3) | estimate, main.td_rise_units | 14 | 10 | 8 | 9 |
+| Bits differ at m -20 and m +20 (1) | estimate, main.bits_differ | 1 | 1 | 1 | 1 |
+| Supply power, uW (500 at tt) | whole, main.power_uw | 201 | 147 | 145 | 275 |
+| Noise at the decision, mV rms | estimate, main.noise_sigma_mv (.noise) | 0.332 | 0.264 | 0.355 | 0.300 |
 
-tau/bin, from the latch_tau and tdc_bin figures above:
+tau/bin, from the whole-circuit latch_tau and tdc_bin figures above:
 
 | Corner | tau (ps) | bin (ps) | tau/bin |
 |---|---|---|---|
-| tt | 55.2 | 30.1 | 1.83 |
-| ss_cold | 72.4 | 41.5 | 1.75 |
-| ss_hot | 83.5 | 42.5 | 1.97 |
-| ff_cold | 36.2 | 22.1 | 1.64 |
+| tt | 80.7 | 30.2 | 2.67 |
+| ss_cold | 128.8 | 41.7 | 3.09 |
+| ss_hot | 126.5 | 42.7 | 2.96 |
+| ff_cold | 51.5 | 22.2 | 2.32 |
 
-In the main run the metastable point sits at code 127.5 at every corner, t_d is 37 units at the
-nearest codes and 30 units 50 codes away at tt, and no bit timed out. The threshold pin is held at
-12 units there, below the start-to-stop dead time of about 27 units, so every resolved bit is kept.
-A threshold rule for the grader comes with the loop.
+The extracted latch carries about 15.5 fF of wiring on each node, so its tau is about a third above
+the schematic's (61.8, 94.6, 96.0 and 39.2 ps), and the stretch row of 100 ps is missed at the slow
+corners. In the main run no bit timed out and the threshold pin is held at 12 units, below the
+start-to-stop dead time, so every resolved bit is kept. A threshold rule for the grader comes with the loop.
 
-Pending rows and parts not built yet are in `signoff/pending`, which CI prints.
+At the crossings of supply, temperature and passives that the locked corners leave out, every
+block bench meets its row (`make crossings`, table and runs in `doc/crossings.rst`).
+
+### The specification's rows
+
+| Row | State |
+|---|---|
+| tau at most 150 ps, extracted, worst corner | met, 128.9 ps at ss_cold |
+| tau at most 100 ps, extracted (stretch) | missed, 128.9 ps at ss_cold; gates nothing |
+| TDC fine bin at most 100 ps, slow corner | met, 42.7 ps |
+| Injection LSB 0.3 to 0.5 mV and DNL under 1 LSB, every corner | met on the extracted arrays, 0.391 to 0.403 mV and at most 0.050 LSB; 0.308 to 0.491 mV at the crossings |
+| Metastable point 10 mV inside the span, every corner and mismatch sample | met, 37.5 mV least |
+| t_d rise of 3 units and bits differing, typical and every corner | met (estimate) |
+| Supply power at most 500 uW, typical | met, 201 uW |
+| NIST tests on the graded stream, kept fraction, model agreement, loop droop (stretch) | open: the model, the NIST tests and the loop are not built |
+| Loop through d_cosim, logic bench, reset test, flow slack and violations | open: the loop and the flow are not built |
+| Datasheet | open |
+
+Every open row and part is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
 `signoff` is a tool this project needs: it is the project's sign-off, installed on the machine,
-and it judges the benches against the locked limits in `signoff/tick.limits.toml`. Only a run whose
+and it judges the benches against the locked limits in `signoff/*.limits.toml`. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
-The two commands below do all the set-up on a fresh machine (a Python environment in `build/venv`
-with the pinned packages of `requirements.txt`, and the logic compiled with Icarus):
+The commands below do all the set-up on a fresh machine (a Python environment in `build/venv` with
+the pinned packages of `requirements.txt`, the logic compiled with Icarus, the drawn blocks written
+to `build/gds`):
 
-```
-make main     # the 96-cycle whole-circuit run at tt: per-bit table and figures
-make test     # Icarus bench, Yosys synthesis check and the pytest tests
-```
+| Command | What it does |
+|---|---|
+| `make test` | Icarus bench, Yosys synthesis check and the pytest tests |
+| `make main` | the 96-cycle whole-circuit run at tt (`CORNER=ss_cold` for another corner) |
+| `make layout` | the drawn latch and array, `build/gds/tick_latch.gds` and `tick_inject.gds` |
+| `make extract` | the layout, then the extracted netlists in `build/extracted/` |
+| `make signoff` | every configuration, as CI does |
+| `make crossings` | the block benches at the supply, temperature and passive crossings |
+| `make times` | the CPU time of every bench at every corner, one run each |
+| `make layout-plots`, `make plots` | the layout pictures, the gm/ID and delay tables and their plots in `doc/` |
 
-`make main` takes about 30 minutes on one core. `make main CORNER=ss_cold` runs another corner. `make signoff` runs every check, as CI does, and
-`make plots` remakes the gm/ID and delay tables and their plots in `doc/`.
+`make main` checks the corner, the kit and the tools before it runs, prints the bits done as it
+goes, and ends with the figures and the path of the per-bit table, `build/main/CORNER/bits.txt`.
+Each corner keeps its own folder. The table has one line a bit cycle:
+
+| Column | Meaning |
+|---|---|
+| bit | bit cycle, from 0 |
+| code | injection code of that cycle, stepped over the span as round(255 i / 95) |
+| value | the latch's bit (bit_out) |
+| td | resolution time in TDC units (2047 on a timeout) |
+| keep | 1 when td reached the threshold pin |
+| timeout | 1 when stop never came |
 
 ## Run time
 
-The whole-circuit run is over the plan's budget of 10 CPU minutes at the slowest corner. Its
-1100 transistors cost about 8 ms a Newton iteration, and every clock edge still takes about 25
-time steps. The budget stays on the pending list. The attempts so far, each at tt on one thread:
+Times are CPU (user) times of one `signoff sim` a bench and corner, measured by `make times` at
+commit 59ca141 (seven runs at a time; each run's time is its own process tree's). A run of the
+whole-circuit configuration first extracts the drawn blocks, which the times include. The inject
+runs of `signoff/tick.toml` also hold the ff_cold row at 105 C and 1.62 V, so each is two runs.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
+|---|---|---|---|---|---|
+| latch_tau (tick.toml) | 1.38 min | 1.50 min | 1.37 min | 1.42 min | 1.5 min |
+| latch_tau (tick_latch.toml, extracted) | 1.32 min | 1.34 min | 1.30 min | 1.31 min | 1.5 min |
+| tdc_bin | 2.34 min | 2.32 min | 2.24 min | 2.78 min | about 4 min |
+| inject (tick.toml, two runs) | 4.61 min | 4.57 min | 4.80 min | 5.28 min | 5 min a run |
+| inject at ff_cold, 105 C, 1.62 V alone | | | | 2.69 min | 5 min |
+| inject (tick_inject.toml, extracted) | 2.01 min | 2.06 min | 2.00 min | 2.15 min | 5 min |
+| meta | 0.40 min | 0.52 min | 0.42 min | 0.49 min | 0.2 to 0.7 min |
+| meta, 30 mismatch samples | 12.90 min | | | | 6 to 21 min |
+| inject_carry, 30 mismatch samples | 3.46 min | | | | |
+| main, 96 bit cycles | 10.75 min | 9.45 min | 8.51 min | 9.87 min | 10 min at the slowest corner |
+
+The main run is over its budget at tt and stays on the pending list. The attempts, each at tt on
+one thread:
 
 | Attempt | Change | Result |
 |---|---|---|
 | 0 | 20 ps print step (which ngspice also takes as the step ceiling), reltol 1e-4 | 4 bits in 12 min |
 | 1 | 1 ns print step, so idle stretches take 1 ns steps | first 230 ns in 98 s instead of 296 s |
 | 2 | default reltol (1e-3) | 230 ns in 67 s; 36 s a bit over 14 bits of a 96-bit run |
-| 3 | KLU, trapezoidal steps, noise steps on clock edges, faster detector (less ring time a bit) | 96 bits in 30 min (about 19 s a bit) |
+| 3 | KLU, trapezoidal steps, noise steps on clock edges, faster detector (less ring time a bit) | 96 bits in 8.0 CPU min with the kit flops and the schematic latch and arrays |
+| 4 | the TDC's flops of our own (435 devices in place of 700) | 12 bits in 1.85 CPU min against 2.17 with the kit flops, both with the extracted latch and arrays and run side by side; 96 bits in 10.75 CPU min |
 
-Device bypass, a larger trtol and a higher itl4 changed nothing. Compact flops of our own in place
-of the TDC's kit flops (half of the transistors) would save about a fifth more.
+The extracted latch and arrays cost more than the TDC's own flops saved. Device bypass, a larger
+trtol and a higher itl4 changed nothing.
 
-The CI run of commit ebeb940 took 56 min of wall time on 8 cores: 10 min for the tests (most of it
-the timeout test's two whole-circuit bits with the ring running unstopped), 43 min for the spec
-check and 4 min for the planted fault. The benches took, by the times of their run folders:
-
-| Bench | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| latch_tau | 1.2 min | 1.3 min | 1.3 min | 1.3 min |
-| tdc_bin | 13.3 min | 15.1 min | 12.9 min | 18.7 min |
-| inject | 4.7 min | 4.5 min | 4.4 min | 4.4 min |
-| meta | 0.7 min | 0.6 min | 0.7 min | 0.7 min |
-| main | 28.0 min | 31.8 min | 27.3 min | 29.0 min |
-
-The 30 mismatch samples of meta took about 0.7 min each. tdc_bin sweeps stop over two ring periods
-in quarter bins (144 start-stop cycles), so it is also over the plan's minute a block bench.
+The CI run of commit ba2020a took 24 min of wall time on 8 cores and 103 CPU min (user), with one
+other simulation job sharing the machine: 3.8 min for the 166 tests, 14.8 min for the spec check of
+`signoff/tick.toml` and 2.0 min for its planted fault, then 2.3 min and 1.3 min for the arrays' and
+the latch's own configurations.
