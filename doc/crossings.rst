@@ -48,6 +48,13 @@ divider, detector and TDC are schematics. signoff labels the whole configuration
 because it is of kind models. The limits are the specification's rows. tau is held to the extracted
 row's 150 ps.
 
+``tdc_bin`` reads the TDC about 3 ns after stop, while tick_ctrl reads it about 19 ns after stop.
+A separate deck at ff, 105 C showed the counter bits losing their counts in that time at 1.62 V and
+1.98 V, which was mended with keepers after this run (see the design notes). That case is kept as
+the project's row ``tdc_hold`` of ``signoff/tick.toml``, at ff_cold with 105 C and both supplies.
+``tdc_bin`` at ff_hot_low and ss_cold_low, rerun with the keepers, gave the same bins, ranges and
+monotonic errors as below.
+
 signoff's verdict for each row, over the five crossings:
 
 .. list-table::

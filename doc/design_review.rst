@@ -237,3 +237,12 @@ Figures are from the schematic unless a row says otherwise.
      - Taps 4/60 of vdd apart (was 2/42), units 2.2 um wide to keep the taps settling, and the
        arrays' own configuration simulated against the extracted latch.
      - ``inject_lsb`` in all three configurations and ``inject_lsb_ff_hot``.
+   * - 25
+     - The TDC's own counter bits were dynamic
+     - At ff, 105 C, 1.62 V a counter bit that never toggled read 0.80 V 19 ns after stop, when
+       tick_ctrl reads it, and at 1.98 V two bits read 0.62 V and 0.59 V. ``tdc_bin`` reads 3 ns
+       after stop and did not see it.
+     - serious
+     - Keepers on every counter bit and on done, active only where nothing else drives the node.
+     - The project's row ``tdc_hold`` (ff_cold at 105 C, 1.62 V and 1.98 V): 0.07% of vdd worst,
+       against 35.5% with the counters as they were.

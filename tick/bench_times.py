@@ -10,6 +10,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 RUNS = (
     ("signoff/tick.toml", "latch_tau", CORNERS, 0, ()),
     ("signoff/tick.toml", "tdc_bin", CORNERS, 0, ()),
+    ("signoff/tick.toml", "tdc_hold", ("ff_cold",), 0, ()),
     ("signoff/tick.toml", "inject", CORNERS, 0, ()),
     ("signoff/tick.toml", "inject", ("ff_cold",), 0, ("--at", "temp=105", "--at", "vdd=1.62")),
     ("signoff/tick.toml", "meta", CORNERS, 0, ()),
