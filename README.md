@@ -115,9 +115,10 @@ tick_ctrl, with the ring length N = 9 as drawn in tick_tdc:
 
 ## Results
 
-Figures below come from the CI run of commit ba2020a (`.ci/run` on a clean clone with an empty
-HOME). signoff/tick.toml ended SIGNOFF OPEN with every
-built row met, and signoff/tick_inject.toml and signoff/tick_latch.toml ended SIGNOFF PASS. Each figure says where it comes from:
+Figures below come from the CI run of commit 7eb894a (`.ci/run` on a clean clone with an empty
+HOME), in which signoff/tick.toml ended SIGNOFF OPEN with every built row met, and
+signoff/tick_inject.toml and signoff/tick_latch.toml ended SIGNOFF PASS.
+Each figure says where it comes from:
 
 - extracted: the block's own configuration (`signoff/tick_latch.toml`, `signoff/tick_inject.toml`),
   with the drawn block extracted (capacitance only) and the other blocks as the extracted latch or
@@ -138,7 +139,8 @@ Limits are the specification's, except the rows marked as the project's own.
 | TDC bin, ps (100) | whole, tdc_bin.bin_ps | 30.2 | 41.7 | 42.7 | 22.2 |
 | TDC range, ns (own row, 20) | whole, tdc_bin.range_ns | 34.8 | 48.0 | 49.1 | 25.6 |
 | Monotonic error, units (own row, 1) | whole, tdc_bin.monotonic_error_units | 0 | 0 | 0 | 0 |
-| TDC decode origin, units | whole, tdc_bin.decode_origin_units | -4.63 | -5.89 | -5.25 | -3.85 |
+| TDC decode origin, units | whole, tdc_bin.decode_origin_units | -4.61 | -6.08 | -5.23 | -3.89 |
+| TDC outputs' distance from a rail 19 ns after stop at 105 C, % of vdd (own row at ff_cold, 10) | whole, tdc_hold.hold_error_pct | | | | 0.014 at 1.62 V, 0.071 at 1.98 V |
 | Injection LSB, mV (0.3 to 0.5) | extracted, inject.lsb_mv | 0.403 | 0.396 | 0.391 | 0.403 |
 | Injection DNL, LSB (0.99) | extracted, inject.dnl_lsb | 0.013 | 0.050 | 0.040 | 0.017 |
 | Injection LSB, mV (0.3 to 0.5) | whole, inject.lsb_mv | 0.403 | 0.396 | 0.391 | 0.403 |
@@ -150,7 +152,7 @@ Limits are the specification's, except the rows marked as the project's own.
 | Carry DNL, 30 mismatch samples, LSB (own row, 0.99) | whole, inject_carry.dnl_carry_lsb | 0.100 worst | | | |
 | t_d rise, units (3) | estimate, main.td_rise_units | 14 | 10 | 8 | 9 |
 | Bits differ at m -20 and m +20 (1) | estimate, main.bits_differ | 1 | 1 | 1 | 1 |
-| Supply power, uW (500 at tt) | whole, main.power_uw | 201 | 147 | 145 | 275 |
+| Supply power, uW (500 at tt) | whole, main.power_uw | 198 | 149 | 148 | 264 |
 | Noise at the decision, mV rms | estimate, main.noise_sigma_mv (.noise) | 0.332 | 0.264 | 0.355 | 0.300 |
 
 tau/bin, from the whole-circuit latch_tau and tdc_bin figures above:
@@ -180,7 +182,7 @@ block bench meets its row (`make crossings`, table and runs in `doc/crossings.rs
 | Injection LSB 0.3 to 0.5 mV and DNL under 1 LSB, every corner | met on the extracted arrays, 0.391 to 0.403 mV and at most 0.050 LSB; 0.308 to 0.491 mV at the crossings |
 | Metastable point 10 mV inside the span, every corner and mismatch sample | met, 37.5 mV least |
 | t_d rise of 3 units and bits differing, typical and every corner | met (estimate) |
-| Supply power at most 500 uW, typical | met, 201 uW |
+| Supply power at most 500 uW, typical | met, 198 uW |
 | NIST tests on the graded stream, kept fraction, model agreement, loop droop (stretch) | open: the model, the NIST tests and the loop are not built |
 | Loop through d_cosim, logic bench, reset test, flow slack and violations | open: the loop and the flow are not built |
 | Datasheet | open |
@@ -225,25 +227,26 @@ Each corner keeps its own folder. The table has one line a bit cycle:
 ## Run time
 
 Times are CPU (user) times of one `signoff sim` a bench and corner, measured by `make times` at
-commit 59ca141 (seven runs at a time; each run's time is its own process tree's). A run of the
+commit 7eb894a (seven runs at a time; each run's time is its own process tree's). A run of the
 whole-circuit configuration first extracts the drawn blocks, which the times include. The inject
 runs of `signoff/tick.toml` also hold the ff_cold row at 105 C and 1.62 V, so each is two runs.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
 |---|---|---|---|---|---|
-| latch_tau (tick.toml) | 1.38 min | 1.50 min | 1.37 min | 1.42 min | 1.5 min |
-| latch_tau (tick_latch.toml, extracted) | 1.32 min | 1.34 min | 1.30 min | 1.31 min | 1.5 min |
-| tdc_bin | 2.34 min | 2.32 min | 2.24 min | 2.78 min | about 4 min |
-| inject (tick.toml, two runs) | 4.61 min | 4.57 min | 4.80 min | 5.28 min | 5 min a run |
-| inject at ff_cold, 105 C, 1.62 V alone | | | | 2.69 min | 5 min |
-| inject (tick_inject.toml, extracted) | 2.01 min | 2.06 min | 2.00 min | 2.15 min | 5 min |
-| meta | 0.40 min | 0.52 min | 0.42 min | 0.49 min | 0.2 to 0.7 min |
-| meta, 30 mismatch samples | 12.90 min | | | | 6 to 21 min |
-| inject_carry, 30 mismatch samples | 3.46 min | | | | |
-| main, 96 bit cycles | 10.75 min | 9.45 min | 8.51 min | 9.87 min | 10 min at the slowest corner |
+| latch_tau (tick.toml) | 1.26 min | 1.25 min | 1.21 min | 1.21 min | 1.5 min |
+| latch_tau (tick_latch.toml, extracted) | 1.17 min | 1.23 min | 1.20 min | 1.24 min | 1.5 min |
+| tdc_bin | 3.15 min | 3.06 min | 2.72 min | 3.70 min | about 4 min |
+| tdc_hold, 105 C at 1.62 V and 1.98 V | | | | 0.16 min | |
+| inject (tick.toml, two runs) | 4.82 min | 4.72 min | 4.65 min | 4.71 min | 5 min a run |
+| inject at ff_cold, 105 C, 1.62 V alone | | | | 2.29 min | 5 min |
+| inject (tick_inject.toml, extracted) | 1.89 min | 1.92 min | 1.77 min | 1.86 min | 5 min |
+| meta | 0.48 min | 0.38 min | 0.37 min | 0.43 min | 0.2 to 0.7 min |
+| meta, 30 mismatch samples | 10.74 min | | | | 6 to 21 min |
+| inject_carry, 30 mismatch samples | 3.00 min | | | | |
+| main, 96 bit cycles | 9.74 min | 10.95 min | 8.94 min | 9.21 min | 10 min at the slowest corner |
 
-The main run is over its budget at tt and stays on the pending list. The attempts, each at tt on
-one thread:
+The main run is over its budget at ss_cold and stays on the pending list. The attempts, each at tt
+on one thread:
 
 | Attempt | Change | Result |
 |---|---|---|
@@ -251,12 +254,13 @@ one thread:
 | 1 | 1 ns print step, so idle stretches take 1 ns steps | first 230 ns in 98 s instead of 296 s |
 | 2 | default reltol (1e-3) | 230 ns in 67 s; 36 s a bit over 14 bits of a 96-bit run |
 | 3 | KLU, trapezoidal steps, noise steps on clock edges, faster detector (less ring time a bit) | 96 bits in 8.0 CPU min with the kit flops and the schematic latch and arrays |
-| 4 | the TDC's flops of our own (435 devices in place of 700) | 12 bits in 1.85 CPU min against 2.17 with the kit flops, both with the extracted latch and arrays and run side by side; 96 bits in 10.75 CPU min |
+| 4 | the TDC's flops of our own (435 devices in place of 700, before the counters' keepers) | 12 bits in 1.85 CPU min against 2.17 with the kit flops, both with the extracted latch and arrays and run side by side |
 
-The extracted latch and arrays cost more than the TDC's own flops saved. Device bypass, a larger
-trtol and a higher itl4 changed nothing.
+The extracted latch and arrays cost more than the TDC's own flops saved, and the counters' keepers
+(558 TDC devices) took some of the saving back. Device bypass, a larger trtol and a higher itl4
+changed nothing.
 
-The CI run of commit ba2020a took 24 min of wall time on 8 cores and 103 CPU min (user), with one
-other simulation job sharing the machine: 3.8 min for the 166 tests, 14.8 min for the spec check of
-`signoff/tick.toml` and 2.0 min for its planted fault, then 2.3 min and 1.3 min for the arrays' and
-the latch's own configurations.
+The CI run of commit 7eb894a took 37 min of wall time on 8 cores and 128 CPU min (user): 6.0 min
+for the 166 tests (most of it the timeout test, which builds the layout and runs two whole-circuit
+bits in a copy of the project), 24.5 min for the spec check of `signoff/tick.toml` and 2.5 min for
+its planted fault, then 2.3 min and 1.3 min for the arrays' and the latch's own configurations.
