@@ -56,181 +56,15 @@ tran 50p 27n 0 50p
 * WORST DISTANCE FROM A RAIL
 * each output's distance from its nearer rail at 26 ns, 19 ns after stop, as a share of vdd
 let worst = 0
-meas tran level_fine0 find v(fine0) at=26n
-let away = level_fine0
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_fine1 find v(fine1) at=26n
-let away = level_fine1
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_fine2 find v(fine2) at=26n
-let away = level_fine2
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_fine3 find v(fine3) at=26n
-let away = level_fine3
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_fine4 find v(fine4) at=26n
-let away = level_fine4
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_fine5 find v(fine5) at=26n
-let away = level_fine5
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_fine6 find v(fine6) at=26n
-let away = level_fine6
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_fine7 find v(fine7) at=26n
-let away = level_fine7
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_fine8 find v(fine8) at=26n
-let away = level_fine8
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_a0 find v(coarse_a0) at=26n
-let away = level_coarse_a0
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_a1 find v(coarse_a1) at=26n
-let away = level_coarse_a1
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_a2 find v(coarse_a2) at=26n
-let away = level_coarse_a2
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_a3 find v(coarse_a3) at=26n
-let away = level_coarse_a3
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_a4 find v(coarse_a4) at=26n
-let away = level_coarse_a4
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_a5 find v(coarse_a5) at=26n
-let away = level_coarse_a5
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_b0 find v(coarse_b0) at=26n
-let away = level_coarse_b0
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_b1 find v(coarse_b1) at=26n
-let away = level_coarse_b1
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_b2 find v(coarse_b2) at=26n
-let away = level_coarse_b2
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_b3 find v(coarse_b3) at=26n
-let away = level_coarse_b3
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_b4 find v(coarse_b4) at=26n
-let away = level_coarse_b4
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_coarse_b5 find v(coarse_b5) at=26n
-let away = level_coarse_b5
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
-end
-meas tran level_done find v(done) at=26n
-let away = level_done
-if away gt v(vdd)[0]/2
-  let away = v(vdd)[0] - away
-end
-if away gt worst
-  let worst = away
+foreach pin fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 coarse_a0 coarse_a1 coarse_a2 coarse_a3 coarse_a4 coarse_a5 coarse_b0 coarse_b1 coarse_b2 coarse_b3 coarse_b4 coarse_b5 done
+  meas tran level find v($pin) at=26n
+  let away = level
+  if away gt v(vdd)[0]/2
+    let away = v(vdd)[0] - away
+  end
+  if away gt worst
+    let worst = away
+  end
 end
 let hold_error_pct = 100*worst/v(vdd)[0]
 echo "hold_error_pct = $&hold_error_pct"
