@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python
 
 include mk/rtl.mk
 
-.PHONY: all setup test pytest main signoff layout extract layout-plots crossings times tables plots clean clean-rtl
+.PHONY: all setup test pytest main signoff layout extract layout-plots crossings times tables plots datasheet clean clean-rtl
 
 all: setup rtl
 
@@ -81,6 +81,15 @@ plots: setup tables
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plot.txt
 	$(PYTHON) benches/plot_gmid.py doc/table_gmid.png
 	$(PYTHON) benches/plot_delay.py
+
+# DATASHEET
+# The table of rows and the plots from a finished signoff run, e.g.
+# make datasheet FROM=build/signoff RUN="CI run of commit abc1234"
+datasheet: setup rtl
+	@test -n "$(FROM)" -a -n "$(RUN)" || { echo "give FROM (signoff's build folder) and RUN (the run's name)"; exit 2; }
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plot.txt
+	$(PYTHON) doc/datasheet_table.py $(FROM) --run "$(RUN)"
+	$(PYTHON) doc/datasheet_plots.py $(FROM)/tick/spec --run "$(RUN)"
 
 clean-rtl:
 	rm -rf $(RTL_BUILD)

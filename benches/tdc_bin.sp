@@ -30,29 +30,29 @@ Xdut vdd 0 start stop clr fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + tick_tdc
 
 * OUTPUT LOADS
-* one unit MIM a pin, about a flop input
-XCf0 fine0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCf1 fine1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCf2 fine2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCf3 fine3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCf4 fine4 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCf5 fine5 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCf6 fine6 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCf7 fine7 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCf8 fine8 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCa0 coarse_a0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCa1 coarse_a1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCa2 coarse_a2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCa3 coarse_a3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCa4 coarse_a4 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCa5 coarse_a5 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCb0 coarse_b0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCb1 coarse_b1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCb2 coarse_b2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCb3 coarse_b3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCb4 coarse_b4 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCb5 coarse_b5 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCdone done 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* the whole circuit's wire loads, 60 um to the logic and a flop input on every pin
+Cw_fine0 fine0 0 9f
+Cw_fine1 fine1 0 9f
+Cw_fine2 fine2 0 9f
+Cw_fine3 fine3 0 9f
+Cw_fine4 fine4 0 9f
+Cw_fine5 fine5 0 9f
+Cw_fine6 fine6 0 9f
+Cw_fine7 fine7 0 9f
+Cw_fine8 fine8 0 9f
+Cw_coarse_a0 coarse_a0 0 9f
+Cw_coarse_a1 coarse_a1 0 9f
+Cw_coarse_a2 coarse_a2 0 9f
+Cw_coarse_a3 coarse_a3 0 9f
+Cw_coarse_a4 coarse_a4 0 9f
+Cw_coarse_a5 coarse_a5 0 9f
+Cw_coarse_b0 coarse_b0 0 9f
+Cw_coarse_b1 coarse_b1 0 9f
+Cw_coarse_b2 coarse_b2 0 9f
+Cw_coarse_b3 coarse_b3 0 9f
+Cw_coarse_b4 coarse_b4 0 9f
+Cw_coarse_b5 coarse_b5 0 9f
+Cw_done done 0 9f
 
 .control
 set num_threads=1

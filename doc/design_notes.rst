@@ -309,6 +309,84 @@ and ``signoff sim benches/crossings.toml tdc_bin --corner ff_hot_low,ss_cold_low
      - 2.60 min
      - ``tdc_bin`` at tt, user time, run one after the other
 
+Counter B lost counts under the whole circuit's pin loads
+---------------------------------------------------------
+The agree bench at ss_cold gave an error of 54 units. The start-to-stop times were within 9 ps of
+the model and every point decoded from counter A was exact, but counter B read 0 or 1 where it
+should have read 3. The counter bits drove their pins directly, so the 9 fF of wire that tick_core
+puts on each TDC output sat on the bit node. At ss_cold counter B's clock is high for about 312 ps
+on its first step. Bit 0 took 259 ps to cross mid-rail and its inverter had not switched when the
+clock fell, so the output keeper saw the old level and pulled the bit back. ``tdc_bin`` missed this
+because it loaded each pin with a 1x1 MIM.
+
+Each of the twelve counter bits now drives its pin through an inverter pair. The first inverter is
+minimum, so the bit node gains one small gate, and the second is 2x for the wire and a flop input.
+done and the fine bits are not exposed in the same way, because their keepers switch on only when
+stop falls, after the read. ``tdc_bin`` now loads every pin with tick_core's 9 fF, and the TDC
+grows by 48 devices. Bit 0's inverter now switches about 32 ps before counter B's clock falls at
+ss_cold, read on waveforms under a 100 ps step ceiling. The margin is thin, and a wider clock pulse
+for counter B or a stronger stage after bit 0 would widen it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - agree error at ss_cold
+     - 54 units
+     - 1 unit
+     - ``signoff sim signoff/tick.toml agree --corner ss_cold``
+   * - bin at tt, ss_cold, ff_cold
+     - 30.2, 41.7, 22.2 ps
+     - 30.2, 41.7, 22.2 ps
+     - ``tdc_bin``
+   * - monotonic error at tt, ss_cold, ff_cold
+     - 0, 0, 0 units (MIM loads)
+     - 0, 0, 0 units (9 fF loads)
+     - ``tdc_bin``
+   * - decode origin at tt, ss_cold, ff_cold
+     - -4.61, -6.08, -3.89 units
+     - -4.61, -6.05, -3.89 units
+     - ``tdc_bin``
+   * - hold error at ff, 105 C, 1.62 and 1.98 V
+     - 0.014, 0.071 % of vdd
+     - 0.0063, 0.0085 % of vdd
+     - ``signoff sim signoff/tick.toml tdc_hold --corner ff_cold``
+
+Tracker thrown off by long sets
+-------------------------------
+With sets of 128 samples the probe sums are 32 times those of a 4-sample set, and at a gain
+shift of 2 the first update moved the tracker's position about 10 codes off the point
+(``tick.loop_bench``, model plant at tt). The shift now adds log2(set size / 4), so one set moves
+the position by the same amount whatever the set length.
+
+Lost-tracker test fired on noise
+--------------------------------
+The first test for a moved point compared one 8-set block with the running level. t_d has a long
+upper tail, so single blocks fell 1.5 units a sample below the level often enough to restart the
+climb 3 to 9 times in 12 000 bits, each restart costing a 4096-bit settle. Two blocks in a row are
+now needed, which gave 1 to 2 restarts (``tick.loop_bench`` at tt, model plant with one LSB of
+noise).
+
+Model parameters skewed by the bench drivers
+--------------------------------------------
+The model's latch run first drove bias, eq, inj and start through the latch_tau deck's own kit
+buffers. At ss_cold bias fell late and the dead time t_0 read about 45 ps long, while tau did not
+move. The model's runs now drive the phases directly with 100 ps edges, as the dac_bridge models
+do in the whole circuit. Its TDC sweep likewise takes stop from tick_detect, because a kit buffer
+driving stop moved the decode origin by 0.8 unit, and runs at reltol 1e-4, because at the default
+tolerance the ring ran about 1% slow (bin 30.20 against 29.80 ps at tt) and the model read a unit
+low (``model`` and ``agree`` benches, attempts in ``signoff/pending``).
+
+Synthesis with the kit's adder map
+----------------------------------
+The flow's default maps adders onto the kit's full adder cells, which builds ripple chains. On the
+loop's sums the worst path at synthesis was 41.7 ns at the slow corner, against 28.3 ns with
+ABC's own adders, so ``flow/config.mk`` leaves the map out.
+
 ngspice and d_cosim traps
 -------------------------
 - ``>`` in a ``.control`` expression is a redirection. Comparisons use ``gt`` and ``lt``.

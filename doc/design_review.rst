@@ -246,3 +246,106 @@ Figures are from the schematic unless a row says otherwise.
      - Keepers on every counter bit and on done, active only where nothing else drives the node.
      - The project's row ``tdc_hold`` (ff_cold at 105 C, 1.62 V and 1.98 V): 0.07% of vdd worst,
        against 35.5% with the counters as they were.
+
+Review of the loop
+------------------
+
+The loop, the alarm and the threshold rule in tick_ctrl were given the same review before they were
+signed off. The reviewer had no part in their design, read the plan and the RTL, and ran the RTL in
+Icarus against model plants (``tick.closed_loop.run`` with ``tick.model.uniform`` at the tt, slow and
+fast ratios of tau to bin) on fixed seeds. Findings 26 to 28 and 32 were fixed, and the fixes are
+guarded by cases of the ``loop_bench`` bench. Figures are from the model plants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A stop that comes from one side only is not caught
+     - A bit that resolves to 0 never sets done. At set_len 16 and 128 about 75% of bits time out at
+       random, never set_len in a row, and 1141 and 1845 bits were kept over 10 000, every one a 1,
+       with alarm low.
+     - serious
+     - Timeouts are also counted over each block of 256 raw bits, and 8 or more raise the alarm.
+       The alarm then stands until a whole block is clean, up to 512 bits after the fault ends.
+     - ``loop_bench`` cases ``one_sided_stop`` and ``timeouts_release``.
+   * - 27
+     - A droop between the near and the far calibration group halves the margin
+     - With the near group measured before a droop (tau up 30%, bin up 10%) and the far group after
+       it, tau/bin read 1.81 against 3.15, and K acted as 2.44 instead of 4 for 2048 bits.
+     - serious
+     - The two groups are interleaved bit by bit, so both see the same supply.
+     - ``loop_bench`` case ``droop`` (threshold within one unit of the rule before and after).
+   * - 28
+     - Near a span end the far group is shortened and t_f is not corrected
+     - At a point 10 mV from either end the far distances were clamped by the span, the threshold sat
+       about one unit high, K acted as 4.43 and the kept fraction fell from 0.62 to 0.42.
+     - serious
+     - A calibration bit that has no room on its own side takes its nominal distance on the other
+       side. Both sides cannot lack room, because the span is wider than twice 74 codes.
+     - ``loop_bench`` case ``span_end_threshold`` (0.16 unit between code 230 and mid-span).
+   * - 29
+     - Every kept bit carries its probe's half-code offset
+     - At a point of 127.4, kept bits issued on the upper probe were 61% ones and those on the lower
+       probe 37%, so 63% of kept bits can be guessed from the issued code. The four NIST tests
+       still pass (least proportion 0.98), because the interleaved probes cancel the bias on average.
+     - serious
+     - None in tick_ctrl. A whole code cannot sit closer than half an LSB to the point, and one LSB
+       is about one sigma of noise. The datasheet states the min-entropy (about 0.68 bit per kept
+       bit given the code) and that a conditioner is needed before the key store. A finer final
+       step of the array would lower it.
+     - ``loop_bench`` prints ``kept_ones_upper_probe`` and ``kept_ones_lower_probe``.
+   * - 30
+     - fine, the coarse counts and bit are sampled at the same edge as done
+     - A stop 50 ps before the capture edge, with the fine flops settling 100 ps after it, gave
+       td = 360 against 347 with done seen.
+     - minor
+     - None in this step. It needs a stop within a clock edge of the end of the capture phase, near
+       the end of the TDC's range, where t_d is far above any threshold.
+     - Not covered.
+   * - 31
+     - A lost tracker climbs again from gain shift 2 and settles again
+     - At the slow ratio with 0.45 mV of noise one seed left the tracker on the point, restarted at
+       shift 2, and kept nothing for 4096 bits. The plan's resume within 2 codes of the old position
+       is not built.
+     - minor
+     - Not fixed. The return needs two 8-set blocks 1.5 units low, which fired 1 to 2 times in
+       12 000 bits on noise.
+     - ``loop_bench`` figures ``converge_*_tracker_starts``.
+   * - 32
+     - A set_len write that leaves the set size unchanged restarted the climb
+     - 5 to 6, both rounded to 4, kept nothing for 4152 bits, and the restart climbed from a far
+       calibration code.
+     - minor
+     - Only a change of the set size restarts the climb, and it starts from the tracker's centre.
+     - ``loop_bench`` case ``set_len_6``.
+   * - 33
+     - The end alarm fires during a climb from code 0 or 255
+     - The climb visits an end legitimately, and alarm stood for the first 13 bits.
+     - minor
+     - Not fixed. Nothing is kept then, because the tracker has not settled.
+     - ``loop_bench`` cases ``converge_*``.
+
+The loop as built departs from the plan in these points, each a choice the plan left open or a
+case it did not meet:
+
+- With loop_en low the code comes from code_in and the threshold pin is a raw threshold in TDC
+  units, with no calibration, alarm or settle mask. The 96-bit main run uses this mode.
+- After the tracker starts, calibration bits alternate with tracker bits until the first 32 are
+  done. After that one calibration bit goes out every 64 bits, so a full calibration takes about
+  2048 bits. A calibration bit that times out is issued again, so every group holds 16 bits.
+- tau/bin comes from a serial divider over 29 clocks, once a calibration. The set means still need
+  no divider.
+- The gain shift is 2 plus log2 of the sets since the tracker started, up to 9, plus log2(set size / 4),
+  because sets of 128 at shift 2 threw the position about 10 codes off.
+- The tracker is judged lost only after two 8-set blocks in a row, each more than 1.5 units a sample
+  below the running level. One block alone fired on the long upper tail of t_d 3 to 9 times in
+  12 000 bits.
+- A climb set drops the bit issued before the set ended, so it costs set_len + 1 bits.
+- The pass-fraction alarm counts every bit in its 256-bit blocks, calibration bits included.

@@ -1,6 +1,6 @@
 import pytest
 
-from tick.inject import CODES, RECORD, dnl, figures, lsb, main, read_staircase, tap_error
+from tick.inject import CODES, RECORD, dnl, figures, lsb, main, middle_step, read_staircase, tap_error
 
 LSB_V = 0.38e-3
 TAP_V = 0.1
@@ -90,12 +90,19 @@ def test_tap_error_fails_on_a_dead_divider():
 
 # RECORD
 
+def test_middle_step_sees_the_carry_of_bit_7():
+    assert middle_step(binary(IDEAL)) == pytest.approx(LSB_V)
+    assert middle_step(binary([1, 2, 4, 8, 16, 32, 64, 129])) == pytest.approx(2 * LSB_V)
+    assert middle_step([-level for level in binary(IDEAL)]) == pytest.approx(-LSB_V)
+
+
 def test_record_round_trip(tmp_path):
     differential = [level - 127.5 * LSB_V for level in binary(IDEAL)]
     tap_start = [0.98 * TAP_V] * CODES
     results = figures(read_staircase(write(tmp_path / RECORD, differential, tap_start)))
     assert results["lsb_mv"] == pytest.approx(0.38)
     assert results["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert results["middle_step_mv"] == pytest.approx(0.38)
     assert results["tap_error_pct"] == pytest.approx(2.0)
 
 
@@ -105,7 +112,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["lsb_mv"]) == pytest.approx(0.38)
-    assert set(printed) == {"lsb_mv", "dnl_lsb", "tap_error_pct"}
+    assert set(printed) == {"lsb_mv", "middle_step_mv", "dnl_lsb", "tap_error_pct"}
 
 
 def test_missing_record_fails(tmp_path, monkeypatch):

@@ -89,7 +89,7 @@ MUTANTS = {
     "counter A kept too far round": ("2 * offset < 3 * N", "2 * offset < 3 * N + 2"),
     "counters swapped": ("coarse_a_q   <= coarse_a;", "coarse_a_q   <= coarse_b;"),
     "bit dropped": ("bit_out <= bit_q;", "bit_out <= 1'b0;"),
-    "threshold exclusive": ("keep    <= decoded >= threshold;", "keep    <= decoded > threshold;"),
+    "threshold exclusive": ("keep    <= sample_td >= threshold;", "keep    <= sample_td > threshold;"),
     "timeout ignored": ("done_sync <= done_meta;", "done_sync <= 1'b1;"),
     "timeout code one low": ("td      <= 11'(TD_NONE);", "td      <= 11'(TD_MAX);"),
     "code loaded at capture": ("end else if (next_phase == RESET) begin\n      code ",

@@ -63,10 +63,17 @@ def tap_error(tap_start, tap_final):
     return worst
 
 
+def middle_step(differential):
+    """Step from code 127 to 128, where the model takes its array step about a balanced latch."""
+    middle = CODES // 2
+    return differential[middle] - differential[middle - 1]
+
+
 def figures(staircase):
     differential = [row[0] for row in staircase]
     return {
         "lsb_mv": lsb(differential) * 1e3,
+        "middle_step_mv": middle_step(differential) * 1e3,
         "dnl_lsb": dnl(differential),
         "tap_error_pct": tap_error([row[1] for row in staircase], [row[2] for row in staircase]) * 100,
     }

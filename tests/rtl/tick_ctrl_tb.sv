@@ -42,13 +42,13 @@ module tick_ctrl_tb #(
   logic [7:0]   code, code_b;
   logic         bit_out;
   logic [10:0]  td;
-  logic         keep, timeout, valid, alarm;
+  logic         keep, timeout, valid, alarm, set_len_clamped;
 
   tick_ctrl #(.N(N)) dut (
       .clk, .rst_n, .code_in, .loop_en, .threshold, .set_len,
       .fine, .coarse_a, .coarse_b, .done, .bit_in,
       .eq, .bias, .start, .inj, .clr, .code, .code_b,
-      .bit_out, .td, .keep, .timeout, .valid, .alarm
+      .bit_out, .td, .keep, .timeout, .valid, .alarm, .set_len_clamped
   );
 
   always #(HALF) clk = ~clk;
@@ -193,16 +193,17 @@ module tick_ctrl_tb #(
   logic [7:0] code_expected;
 
   function automatic void check_known();
-    if (^{eq, bias, start, inj, clr, code, code_b, bit_out, td, keep, timeout, valid, alarm} === 1'bx)
+    if (^{eq, bias, start, inj, clr, code, code_b, bit_out, td, keep, timeout, valid, alarm,
+          set_len_clamped} === 1'bx)
       fail("unknown output");
   endfunction
 
   function automatic void check_reset_values();
     if (eq !== 1'b1 || bias !== 1'b1 || clr !== 1'b1 || start !== 1'b0 || inj !== 1'b0 ||
         valid !== 1'b0 || keep !== 1'b0 || timeout !== 1'b0 || code !== 8'h00 ||
-        code_b !== 8'hff || alarm !== 1'b0)
-      fail($sformatf("reset values eq %b bias %b clr %b start %b inj %b valid %b keep %b timeout %b code %h code_b %h alarm %b",
-                     eq, bias, clr, start, inj, valid, keep, timeout, code, code_b, alarm));
+        code_b !== 8'hff || alarm !== 1'b0 || set_len_clamped !== 1'b0)
+      fail($sformatf("reset values eq %b bias %b clr %b start %b inj %b valid %b keep %b timeout %b code %h code_b %h alarm %b clamped %b",
+                     eq, bias, clr, start, inj, valid, keep, timeout, code, code_b, alarm, set_len_clamped));
   endfunction
 
   always @(clk) begin : sequence_check

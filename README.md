@@ -4,7 +4,7 @@ olona-tick is a true random number generator for a SKY130 radio SoC, supplying p
 keys. Each bit comes from a cross-coupled latch that is collapsed to mid-rail, given a small
 differential charge by an 8-bit injection code, and released. A ring TDC measures how long the
 latch takes to resolve, t_d = tau ln(K dVf/dVi). The grader keeps a bit only when t_d reaches a
-threshold, and a loop (still to be built) will move the code to maximise the mean t_d. Neither
+threshold set in units of tau, and a loop moves the code to maximise the mean t_d. Neither
 looks at bit values, so a bit forced by a PA burst or a droop resolves quickly and is dropped instead of
 passing as random. The design follows the resolution-time quality control of Tokunaga, Blaauw and
 Mudge, "True Random Number Generator With a Metastability-Based Quality Control" (IEEE JSSC, 2008),
@@ -34,7 +34,7 @@ the temperature range -40 C to 105 C.
 | tick_divider | cells/tick_divider.spice | 60 res_high_po units, vref at vdd/2 with 3.2 pF, taps 4/60 of vdd apart with no decoupling |
 | tick_detect | cells/tick_detect.spice | Skewed inverters (threshold 0.32 vdd) on q and qb, OR for stop, bit from the qb side |
 | tick_tdc | cells/tick_tdc.spice | 9-stage gated ring, buffered taps, 9 static master-slave sampling flops, two 6-bit toggle counters half a lap apart with stop-gated clocks, done bit; every flop our own, with junction areas |
-| tick_ctrl | rtl/tick_ctrl.sv | Phase sequencer, t_d decode, grading, timeout, output registers |
+| tick_ctrl | rtl/tick_ctrl.sv | Phase sequencer, t_d decode, coarse climb and fine tracker, calibration and threshold rule, grading, alarm, output registers |
 | tick_core | cells/tick_core.spice | Top netlist with the logic through d_cosim and the estimated wire loads of the routes between blocks |
 
 No feedback amplifier or self-biased block is in the design, so no stability or start-up row
@@ -60,45 +60,6 @@ whole circuit simulates the extracted netlists.
   the latch side, and the switches, drivers and sel pairs sit west of the array, away from f and out.
 - The pictures are made from the GDS by `make layout-plots` (`layout/plot.py`).
 
-## Ports
-
-tick_core is the analog top, with every block in transistors and tick_ctrl through d_cosim. Its
-pins are those of the whole-circuit run.
-
-| Pin | Width | Direction | Meaning | Unit and timing | Reset value |
-|---|---|---|---|---|---|
-| vdd | 1 | supply | Supply | 1.62 V to 1.98 V | |
-| vss | 1 | supply | Ground, the only net tapping the substrate | 0 V | |
-| clk | 1 | input | Bit-cycle clock, buffered inside by a kit clkbuf_2 | 50 MHz, four cycles a bit | |
-| q, qb | 1 each | inout | Latch nodes, brought out for testbenches only | V, collapsed to vref in the reset phase | vref |
-
-tick_ctrl, with the ring length N = 9 as drawn in tick_tdc:
-
-| Pin | Width | Direction | Meaning | Unit and timing | Reset value |
-|---|---|---|---|---|---|
-| clk | 1 | input | Bit-cycle clock | 50 MHz, rising edges start the phases | |
-| rst_n | 1 | input | Asynchronous reset, low active | released on the second clock edge after it rises | |
-| code_in | 8 | input | Injection code while the loop is off | LSB of the array, loaded at the reset edge | |
-| loop_en | 1 | input | Enables the code loop (the loop is not built yet, the pin is read by nothing) | | |
-| threshold | 11 | input | Grading threshold | TDC units, compared with td | |
-| set_len | 8 | input | Samples a loop set (not built yet, read by nothing) | 4 to 128 | |
-| fine | N | input | Sampled ring taps from tick_tdc, fine[0] first | static once done is set | |
-| coarse_a, coarse_b | 6 each | input | Lap counts of the two counters half a lap apart | ring periods | |
-| done | 1 | input | Set by stop, cleared by clr | passes two flops before use | |
-| bit_in | 1 | input | Latch decision from tick_detect (qb side) | read at the capture edge | |
-| eq | 1 | output | Equaliser and floating-node reset | high in the reset phase | 1 |
-| bias | 1 | output | Rail collapse to vref | high in the reset and inject phases | 1 |
-| start | 1 | output | Releases the latch rails and starts the ring | high in the resolve and capture phases | 0 |
-| inj | 1 | output | Moves each set bit's bottom plates to tap_hi | rises 10 ns after eq falls, falls at the reset edge | 0 |
-| clr | 1 | output | Clears the TDC counters and done | high in the reset phase | 1 |
-| code, code_b | 8 each | output | Code to the q array and its complement to the qb array | changes only at the reset edge | 0x00, 0xff |
-| bit_out | 1 | output | The latch's bit | registered with valid | 0 |
-| td | 11 | output | Resolution time 2N coarse + fine position | TDC units, 2047 on a timeout | 0 |
-| keep | 1 | output | td at or above threshold and done | registered with valid | 0 |
-| timeout | 1 | output | done was low at capture | registered with valid | 0 |
-| valid | 1 | output | One-cycle strobe of a new sample | once a bit, at the inject edge | 0 |
-| alarm | 1 | output | Loop alarm (the loop is not built yet, held low) | | 0 |
-
 ## Prerequisites
 
 | Tool | Version used here | Why |
@@ -110,84 +71,17 @@ tick_ctrl, with the ring length N = 9 as drawn in tick_tdc:
 | Magic | 8.3.629 | DRC and extraction of the drawn blocks (run by signoff) |
 | netgen | 1.5.321 | LVS of the drawn blocks (run by signoff) |
 | KLayout | 0.30.8, and the klayout module of $PYTHON_EXE | DRC of the drawn blocks (run by signoff), the layout pictures |
-| sky130A kit | under $PDK_ROOT, with sky130_fd_pr and sky130_fd_sc_hd | devices, models, standard cells |
-| Python | 3.11, packages pinned in requirements.txt (numpy, pytest, gdstk) | post scripts, tests, the layout script |
+| OpenROAD-flow-scripts | under $FLOW_HOME, platform sky130hd, with OpenROAD 26Q2 | the flow of tick_ctrl (`flow/run.py`) |
+| sky130A kit | under $PDK_ROOT, with sky130_fd_pr and sky130_fd_sc_hd | devices, models, standard cells, the flow's Liberty corners |
+| Python | 3.11, packages pinned in requirements.txt (numpy, pytest, gdstk) | post scripts, the model, the NIST tests, the loop's harness, tests, the layout script |
+| matplotlib | 3.9.2 (requirements-plot.txt), outside CI | the plots of `doc/` |
 
 ## Results
 
-Figures below come from the CI run of commit 7eb894a (`.ci/run` on a clean clone with an empty
-HOME), in which signoff/tick.toml ended SIGNOFF OPEN with every built row met, and
-signoff/tick_inject.toml and signoff/tick_latch.toml ended SIGNOFF PASS.
-Each figure says where it comes from:
-
-- extracted: the block's own configuration (`signoff/tick_latch.toml`, `signoff/tick_inject.toml`),
-  with the drawn block extracted (capacitance only) and the other blocks as the extracted latch or
-  array and the schematics of the rest.
-- whole: `signoff/tick.toml`, with the latch and both arrays extracted and the divider, detector
-  and TDC as schematics (kit devices with junction areas, wire loads of the routes between blocks
-  estimated in tick_core).
-- estimate: the main run, which carries the seeded noise source sized from the latch's .noise.
-
-Limits are the specification's, except the rows marked as the project's own.
-
-| Row (limit) | Source, bench and figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| tau, ps (150; stretch 100) | extracted, latch_tau.tau_ps | 80.6 | 128.9 | 126.5 | 51.4 |
-| tau, ps | whole, latch_tau.tau_ps | 80.7 | 128.8 | 126.5 | 51.5 |
-| Latch offset from the fit, mV | whole, latch_tau.offset_mv | 1.00 | 0.92 | 0.80 | 1.17 |
-| Common-mode minimum after release, V | whole, latch_tau.cm_min_v | 0.809 | 0.707 | 0.749 | 0.871 |
-| TDC bin, ps (100) | whole, tdc_bin.bin_ps | 30.2 | 41.7 | 42.7 | 22.2 |
-| TDC range, ns (own row, 20) | whole, tdc_bin.range_ns | 34.8 | 48.0 | 49.1 | 25.6 |
-| Monotonic error, units (own row, 1) | whole, tdc_bin.monotonic_error_units | 0 | 0 | 0 | 0 |
-| TDC decode origin, units | whole, tdc_bin.decode_origin_units | -4.61 | -6.08 | -5.23 | -3.89 |
-| TDC outputs' distance from a rail 19 ns after stop at 105 C, % of vdd (own row at ff_cold, 10) | whole, tdc_hold.hold_error_pct | | | | 0.014 at 1.62 V, 0.071 at 1.98 V |
-| Injection LSB, mV (0.3 to 0.5) | extracted, inject.lsb_mv | 0.403 | 0.396 | 0.391 | 0.403 |
-| Injection DNL, LSB (0.99) | extracted, inject.dnl_lsb | 0.013 | 0.050 | 0.040 | 0.017 |
-| Injection LSB, mV (0.3 to 0.5) | whole, inject.lsb_mv | 0.403 | 0.396 | 0.391 | 0.403 |
-| Injection DNL, LSB (0.99) | whole, inject.dnl_lsb | 0.013 | 0.049 | 0.040 | 0.016 |
-| Tap error at start, % | whole, inject.tap_error_pct | 0.06 | 0.79 | 0.72 | 0.02 |
-| LSB at 105 C and 1.62 V, mV (own row at ff_cold, 0.3 to 0.5) | whole, inject.lsb_mv | | | | 0.308 |
-| Metastable margin, mV (10) | whole, meta.margin_mv | 49.3 | 48.9 | 48.3 | 49.0 |
-| Metastable margin, 30 mismatch samples, mV (10) | whole, meta.margin_mv | 37.5 least | | | |
-| Carry DNL, 30 mismatch samples, LSB (own row, 0.99) | whole, inject_carry.dnl_carry_lsb | 0.100 worst | | | |
-| t_d rise, units (3) | estimate, main.td_rise_units | 14 | 10 | 8 | 9 |
-| Bits differ at m -20 and m +20 (1) | estimate, main.bits_differ | 1 | 1 | 1 | 1 |
-| Supply power, uW (500 at tt) | whole, main.power_uw | 198 | 149 | 148 | 264 |
-| Noise at the decision, mV rms | estimate, main.noise_sigma_mv (.noise) | 0.332 | 0.264 | 0.355 | 0.300 |
-
-tau/bin, from the whole-circuit latch_tau and tdc_bin figures above:
-
-| Corner | tau (ps) | bin (ps) | tau/bin |
-|---|---|---|---|
-| tt | 80.7 | 30.2 | 2.67 |
-| ss_cold | 128.8 | 41.7 | 3.09 |
-| ss_hot | 126.5 | 42.7 | 2.96 |
-| ff_cold | 51.5 | 22.2 | 2.32 |
-
-The extracted latch carries about 15.5 fF of wiring on each node, so its tau is about a third above
-the schematic's (61.8, 94.6, 96.0 and 39.2 ps), and the stretch row of 100 ps is missed at the slow
-corners. In the main run no bit timed out and the threshold pin is held at 12 units, below the
-start-to-stop dead time, so every resolved bit is kept. A threshold rule for the grader comes with the loop.
-
-At the crossings of supply, temperature and passives that the locked corners leave out, every
-block bench meets its row (`make crossings`, table and runs in `doc/crossings.rst`).
-
-### The specification's rows
-
-| Row | State |
-|---|---|
-| tau at most 150 ps, extracted, worst corner | met, 128.9 ps at ss_cold |
-| tau at most 100 ps, extracted (stretch) | missed, 128.9 ps at ss_cold; gates nothing |
-| TDC fine bin at most 100 ps, slow corner | met, 42.7 ps |
-| Injection LSB 0.3 to 0.5 mV and DNL under 1 LSB, every corner | met on the extracted arrays, 0.391 to 0.403 mV and at most 0.050 LSB; 0.308 to 0.491 mV at the crossings |
-| Metastable point 10 mV inside the span, every corner and mismatch sample | met, 37.5 mV least |
-| t_d rise of 3 units and bits differing, typical and every corner | met (estimate) |
-| Supply power at most 500 uW, typical | met, 198 uW |
-| NIST tests on the graded stream, kept fraction, model agreement, loop droop (stretch) | open: the model, the NIST tests and the loop are not built |
-| Loop through d_cosim, logic bench, reset test, flow slack and violations | open: the loop and the flow are not built |
-| Datasheet | open |
-
-Every open row and part is listed in `signoff/pending`, which CI prints.
+The datasheet, `doc/datasheet.rst`, holds the ports, the bit cycle, the loop's operation and every
+row of the specification with its figure at each corner, where it comes from (model, schematic or
+extracted layout) and the run that made it. Every open row and part is listed in `signoff/pending`,
+which CI prints.
 
 ## Use
 
@@ -210,6 +104,9 @@ to `build/gds`):
 | `make crossings` | the block benches at the supply, temperature and passive crossings |
 | `make times` | the CPU time of every bench at every corner, one run each |
 | `make layout-plots`, `make plots` | the layout pictures, the gm/ID and delay tables and their plots in `doc/` |
+| `make datasheet FROM=... RUN=...` | the datasheet's table of rows and its plots from a finished signoff run |
+| `python3 -m tick.loop_bench` | the loop's self-checking bench, the RTL in Icarus against the model |
+| `python3 -m tick.nist FILE [--block M]` | the four NIST tests on a file of ASCII 0 and 1, one `name = P-value` a line |
 
 `make main` checks the corner, the kit and the tools before it runs, prints the bits done as it
 goes, and ends with the figures and the path of the per-bit table, `build/main/CORNER/bits.txt`.
