@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python
 
 include mk/rtl.mk
 
-.PHONY: all setup test pytest main signoff layout extract layout-plots crossings times tables plots datasheet clean clean-rtl
+.PHONY: all setup test pytest main signoff layout extract layout-plots crossings long times tables plots datasheet clean clean-rtl
 
 all: setup rtl
 
@@ -63,6 +63,12 @@ crossings: setup extract
 	$(SIGNOFF) sim benches/crossings.toml latch_tau tdc_bin inject meta --out build/crossings -j 3
 	@cat build/crossings/spec/table.md
 	$(PYTHON) -m tick.crossings
+
+# LONG BENCHES
+# The model, agree, closed-loop and flow benches at every corner, outside CI (about 90 min on 8 cores)
+long: setup rtl extract
+	$(SIGNOFF) sim benches/long.toml model agree cosim flow --out build/long -j 8
+	@cat build/long/spec/table.md
 
 # BENCH TIMES
 # CPU (user) time of each bench at each corner, one signoff sim each, on seven cores

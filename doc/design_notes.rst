@@ -387,6 +387,21 @@ The flow's default maps adders onto the kit's full adder cells, which builds rip
 loop's sums the worst path at synthesis was 41.7 ns at the slow corner, against 28.3 ns with
 ABC's own adders, so ``flow/config.mk`` leaves the map out.
 
+Flow of tick_ctrl far over its time
+-----------------------------------
+The first complete flow of tick_ctrl (6704 cells) took 57 CPU min against a plan of 10. Pin access
+ran twice, once in global routing and again in the detailed router (447 s and 421 s). Timing
+repair ran at the floorplan, after the clock tree and after global routing on about 1000 endpoints
+that the first loop RTL could not meet (614 s in all). The die at 35% utilisation was 392 um
+square, global routing put 34% to 47% of its demand on met1 and met2 and under 7% on met3 and
+met4, so the detailed router spent its passes on met1 shorts (4209 after the first pass), and the
+kit's KLayout deck ran deep on four threads. The flow now runs pin access once with one access
+point a pin, repairs 5% of the failing endpoints and not after global routing, places at 50%
+utilisation, derates met1 in global routing, and runs the DRC deck flat on one thread. The next
+complete run took 27 CPU min, most of it in detailed routing. On the same layout the flat
+one-thread DRC and the kit's deep deck both found the planted met1 and met2 faults of a small test
+layout.
+
 ngspice and d_cosim traps
 -------------------------
 - ``>`` in a ``.control`` expression is a redirection. Comparisons use ``gt`` and ``lt``.

@@ -17,6 +17,11 @@ RUNS = (
     ("signoff/tick.toml", "meta", ("tt",), 30, ()),
     ("signoff/tick.toml", "inject_carry", ("tt",), 30, ()),
     ("signoff/tick.toml", "main", CORNERS, 0, ()),
+    ("benches/long.toml", "cosim", CORNERS, 0, ()),
+    ("benches/long.toml", "model", CORNERS, 0, ()),
+    ("benches/long.toml", "agree", CORNERS, 0, ()),
+    ("signoff/tick.toml", "loop_bench", ("tt",), 0, ()),
+    ("benches/long.toml", "flow", ("tt",), 0, ()),
     ("signoff/tick_latch.toml", "latch_tau", CORNERS, 0, ()),
     ("signoff/tick_inject.toml", "inject", CORNERS, 0, ()),
 )

@@ -102,6 +102,7 @@ to `build/gds`):
 | `make extract` | the layout, then the extracted netlists in `build/extracted/` |
 | `make signoff` | every configuration, as CI does |
 | `make crossings` | the block benches at the supply, temperature and passive crossings |
+| `make long` | the model, agree, closed-loop and flow benches at every corner (`benches/long.toml`), outside CI |
 | `make times` | the CPU time of every bench at every corner, one run each |
 | `make layout-plots`, `make plots` | the layout pictures, the gm/ID and delay tables and their plots in `doc/` |
 | `make datasheet FROM=... RUN=...` | the datasheet's table of rows and its plots from a finished signoff run |
