@@ -65,7 +65,7 @@ crossings: setup extract
 	$(PYTHON) -m tick.crossings
 
 # LONG BENCHES
-# The model, agree, closed-loop and flow benches at every corner, outside CI (about 90 min on 8 cores)
+# The model, agree, closed-loop and flow benches at every corner, outside CI (about 275 CPU min)
 long: setup rtl extract
 	$(SIGNOFF) sim benches/long.toml model agree cosim flow --out build/long -j 8
 	@cat build/long/spec/table.md
@@ -90,12 +90,13 @@ plots: setup tables
 
 # DATASHEET
 # The table of rows and the plots from a finished signoff run, e.g.
-# make datasheet FROM=build/signoff RUN="CI run of commit abc1234"
+# make datasheet FROM=build/signoff RUN="CI run of commit abc1234", with TABLE_EXTRA="--extra NAME=VALUES"
+# and PLOT_EXTRA="--long SPEC --long-run NAME" for the long benches' runs (make long).
 datasheet: setup rtl
 	@test -n "$(FROM)" -a -n "$(RUN)" || { echo "give FROM (signoff's build folder) and RUN (the run's name)"; exit 2; }
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plot.txt
-	$(PYTHON) doc/datasheet_table.py $(FROM) --run "$(RUN)"
-	$(PYTHON) doc/datasheet_plots.py $(FROM)/tick/spec --run "$(RUN)"
+	$(PYTHON) doc/datasheet_table.py $(FROM) --run "$(RUN)" $(TABLE_EXTRA)
+	$(PYTHON) doc/datasheet_plots.py $(FROM)/tick/spec --run "$(RUN)" $(PLOT_EXTRA)
 
 clean-rtl:
 	rm -rf $(RTL_BUILD)

@@ -23,10 +23,13 @@ SIZE = (5.0, 3.2)
 
 
 def run_folder(spec, bench, corner):
-    folder = Path(spec) / bench / corner
-    if not folder.is_dir():
-        raise FileNotFoundError(f"no run folder {folder}")
-    return folder
+    """The first BENCH/CORNER folder under one spec folder or a list of them."""
+    folders = [spec] if isinstance(spec, (str, Path)) else list(spec)
+    for base in folders:
+        folder = Path(base) / bench / corner
+        if folder.is_dir():
+            return folder
+    raise FileNotFoundError(f"no run folder {bench}/{corner} under {', '.join(str(base) for base in folders)}")
 
 
 def printed(folder, log):
@@ -138,9 +141,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's plots from the run folders of a signoff run")
     parser.add_argument("spec", help="the run's spec folder, holding BENCH/CORNER run folders")
     parser.add_argument("--run", required=True, help="the run's name, printed under each plot")
+    parser.add_argument("--long", action="append", default=[], metavar="SPEC",
+                        help="spec folders of the long benches' runs (agree, cosim, model), searched in order")
+    parser.add_argument("--long-run", help="the long runs' name, printed under their plots")
     args = parser.parse_args(argv)
-    for plot in (resolution, staircase, transfer, convergence, margin_sweep):
+    for plot in (staircase, transfer):
         plot(args.spec, args.run)
+    long = args.long or [args.spec]
+    for plot in (resolution, convergence, margin_sweep):
+        plot(long, args.long_run or args.run)
     return 0
 
 

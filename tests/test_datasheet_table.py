@@ -57,3 +57,12 @@ def test_missing_and_garbled_values_fail(tmp_path):
     (tmp_path / "values.csv").write_text("name,value\ntau,1\n")
     with pytest.raises(ValueError):
         datasheet_table.read_values(tmp_path / "values.csv")
+
+
+def test_rows_left_out_come_from_an_extra_run_that_is_named():
+    extra = {"model_agree": [("tt", 1.0), ("ss_cold", 1.0)]}
+    lines, missing = datasheet_table.table({"tick": {}}, [("signoff sim of the agree bench", extra)])
+    row = lines.index("   * - Model against transistors, t_d for dVi from 1 to 20 mV, noise source off")
+    assert lines[row + 3:row + 5] == ["     - 1", "     - 1"]
+    assert lines[row + 7] == "     - whole circuit, latch and arrays extracted, signoff sim of the agree bench"
+    assert "tick:model_agree" not in missing and "tick:tau" in missing

@@ -143,6 +143,19 @@ runs of `signoff/tick.toml` also hold the ff_cold row at 105 C and 1.62 V, so ea
 | inject_carry, 30 mismatch samples | 3.00 min | | | | |
 | main, 96 bit cycles | 9.74 min | 10.95 min | 8.94 min | 9.21 min | 10 min at the slowest corner |
 
+The benches added with the loop and the model were timed by their own `signoff sim` runs on a
+machine shared with three to eight other runs, so their times are high by up to about a half
+(an earlier latch_tau took 1.3 to 1.6 min alone and 2.2 to 2.7 min there). They stand in
+`benches/long.toml` (`make long`), outside CI.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
+|---|---|---|---|---|---|
+| loop_bench (no corners) | 0.8 min | | | | 10 min with the flow |
+| model (two supplies) | 23.2 min | 26.3 min | 27.3 min | 25.1 min | 12 min |
+| agree | 13.7 min | 17.4 min | 14.3 min | 13.1 min | 5 min |
+| cosim, up to 128 bit cycles | 18.3 min | 23 min wall | 21 min wall | 23 min wall | 14 min |
+| flow (no corners) | 27 min | | | | 10 min with loop_bench |
+
 The main run is over its budget at ss_cold and stays on the pending list. The attempts, each at tt
 on one thread:
 
@@ -158,7 +171,9 @@ The extracted latch and arrays cost more than the TDC's own flops saved, and the
 (558 TDC devices) took some of the saving back. Device bypass, a larger trtol and a higher itl4
 changed nothing.
 
-The CI run of commit 7eb894a took 37 min of wall time on 8 cores and 128 CPU min (user): 6.0 min
-for the 166 tests (most of it the timeout test, which builds the layout and runs two whole-circuit
-bits in a copy of the project), 24.5 min for the spec check of `signoff/tick.toml` and 2.5 min for
-its planted fault, then 2.3 min and 1.3 min for the arrays' and the latch's own configurations.
+The CI run of commit 49df0e9 ran for about 72 min of wall time on 8 cores, over the 60 min it
+must stay under: 15.6 min for the 337 tests (slowed by leftover runs of an earlier CI attempt that
+shared the machine; 7.2 min alone), 41.5 min for the spec check of `signoff/tick.toml` and its three
+planted faults (all caught), most of it the main run, which now takes about 24 CPU min a corner with
+the TDC's output buffers (`signoff/pending`, budget_main_cpu), then the arrays' and the latch's own
+configurations. The earlier CI run of commit 7eb894a took 37 min.
