@@ -30,6 +30,13 @@ def test_msb_a_twentieth_heavy():
     assert float(results["lsb_mv"]) == pytest.approx(0.38 * 255.05 / 255, rel=1e-4)
 
 
+def test_middle_step_is_the_carry_of_bit_7():
+    # bit 7 one unit heavy: the 127 to 128 step is two units, and its sign follows the array's
+    assert float(figures(parse_carries(log(IDEAL[:7] + [129])))["middle_step_mv"]) == pytest.approx(2 * 0.38)
+    inverted = {code: -held for code, held in parse_carries(log(IDEAL)).items()}
+    assert float(figures(inverted)["middle_step_mv"]) == pytest.approx(-0.38)
+
+
 def test_bit_0_at_twice_its_weight_flattens_the_msb_carry():
     # 128 - (2 + 2 + 4 + ... + 64) = 0: the step at 127 to 128 vanishes and the row's 0.99 is exceeded
     _, errors = carry_dnl(parse_carries(log([2] + IDEAL[1:])))
@@ -73,8 +80,9 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"lsb_mv", "dnl_carry_lsb"}
+    assert set(printed) == {"lsb_mv", "middle_step_mv", "dnl_carry_lsb"}
     assert float(printed["lsb_mv"]) == pytest.approx(0.38)
+    assert float(printed["middle_step_mv"]) == pytest.approx(0.38)
 
 
 def test_main_fails_without_a_log(tmp_path, monkeypatch):

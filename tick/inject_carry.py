@@ -47,6 +47,7 @@ def figures(held):
     lsb, errors = carry_dnl(held)
     return {
         "lsb_mv": f"{lsb * 1e3:.5g}",
+        "middle_step_mv": f"{(held[128] - held[127]) * 1e3:.5g}",
         "dnl_carry_lsb": f"{max(abs(error) for error in errors.values()):.4g}",
     }
 
