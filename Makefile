@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python
 
 include mk/rtl.mk
 
-.PHONY: all setup test pytest main signoff layout extract layout-plots crossings long times tables plots datasheet clean clean-rtl
+.PHONY: all setup test pytest main signoff layout extract layout-plots crossings times tables plots datasheet clean clean-rtl
 
 all: setup rtl
 
@@ -64,12 +64,6 @@ crossings: setup extract
 	@cat build/crossings/spec/table.md
 	$(PYTHON) -m tick.crossings
 
-# LONG BENCHES
-# The model, agree, closed-loop and flow benches at every corner, outside CI (about 275 CPU min)
-long: setup rtl extract
-	$(SIGNOFF) sim benches/long.toml model agree cosim flow --out build/long -j 8
-	@cat build/long/spec/table.md
-
 # BENCH TIMES
 # CPU (user) time of each bench at each corner, one signoff sim each, on seven cores
 times: setup rtl extract
@@ -91,7 +85,7 @@ plots: setup tables
 # DATASHEET
 # The table of rows and the plots from a finished signoff run, e.g.
 # make datasheet FROM=build/signoff RUN="CI run of commit abc1234", with TABLE_EXTRA="--extra NAME=VALUES"
-# and PLOT_EXTRA="--long SPEC --long-run NAME" for the long benches' runs (make long).
+# and PLOT_EXTRA="--long SPEC --long-run NAME" where the model, agree and cosim runs come from another run.
 datasheet: setup rtl
 	@test -n "$(FROM)" -a -n "$(RUN)" || { echo "give FROM (signoff's build folder) and RUN (the run's name)"; exit 2; }
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements-plot.txt

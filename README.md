@@ -102,7 +102,6 @@ to `build/gds`):
 | `make extract` | the layout, then the extracted netlists in `build/extracted/` |
 | `make signoff` | every configuration, as CI does |
 | `make crossings` | the block benches at the supply, temperature and passive crossings |
-| `make long` | the model, agree, closed-loop and flow benches at every corner (`benches/long.toml`), outside CI |
 | `make times` | the CPU time of every bench at every corner, one run each |
 | `make layout-plots`, `make plots` | the layout pictures, the gm/ID and delay tables and their plots in `doc/` |
 | `make datasheet FROM=... RUN=...` | the datasheet's table of rows and its plots from a finished signoff run |
@@ -145,8 +144,8 @@ runs of `signoff/tick.toml` also hold the ff_cold row at 105 C and 1.62 V, so ea
 
 The benches added with the loop and the model were timed by their own `signoff sim` runs on a
 machine shared with three to eight other runs, so their times are high by up to about a half
-(an earlier latch_tau took 1.3 to 1.6 min alone and 2.2 to 2.7 min there). They stand in
-`benches/long.toml` (`make long`), outside CI.
+(an earlier latch_tau took 1.3 to 1.6 min alone and 2.2 to 2.7 min there). They now run in CI
+with the rest of `signoff/tick.toml`.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
 |---|---|---|---|---|---|
