@@ -22,7 +22,10 @@ export SLOW_LIB_FILES = $(SC_HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
+# The grid's last met4 strap can land on the core edge, where its via stack puts met3 within
+# 0.22 um of the met3 pins (0.8 um deep) on the east side. A 2 um margin keeps the pins clear.
 export CORE_UTILIZATION = 50
+export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.62
 
 # TIMING REPAIR
