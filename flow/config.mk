@@ -29,9 +29,13 @@ export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.62
 
 # TIMING REPAIR
+# Placement parasitics read about 1 ns more slack at the slow corner than the routed ones
+# (0.64 ns after the tree's repair against -0.32 ns routed), so setup is repaired to 1.3 ns.
+# The tree's repair takes every endpoint under that margin (post_cts.tcl), and the one at
+# floorplan only the worst 5%.
 # The repair after the clock tree runs in post_cts.tcl, with the SDC read again over the built
 # tree. The flow has unset SDC_FILE by then, so the path is passed under a name of its own.
-export SETUP_SLACK_MARGIN     = 0.2
+export SETUP_SLACK_MARGIN     = 1.3
 export HOLD_SLACK_MARGIN      = 0.1
 export TNS_END_PERCENT        = 5
 export SKIP_LAST_GASP         = 1
@@ -46,6 +50,10 @@ export FASTROUTE_TCL = $(TICK_ROOT)/flow/fastroute.tcl
 # Repair after global routing is left out. The tree's repair has already run on placement
 # parasitics, and another pass on the same misses took over five minutes.
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# REPORTS
+# The bench reads only its own timing report, the router's violations and the DRC count.
+export SKIP_REPORT_METRICS = 1
 
 # Pin access is found by the detailed router, which does it again from scratch. Done here
 # as well, it cost about 450 s of CPU in every run.
