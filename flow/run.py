@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -103,6 +104,13 @@ def step_cpu(log_dir):
     return seconds
 
 
+def tree_cpu_minutes():
+    """User CPU of this process and of every child it has waited for, as CI counts it."""
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    return (own + children) / 60
+
+
 def run(command, log, env):
     with open(log, "w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env, cwd=env["FLOW_HOME"])
@@ -156,6 +164,7 @@ def main():
     print(f"slack_slow_ns = {slacks['slow']:.4f}")
     print(f"slack_fast_ns = {slacks['fast']:.4f}")
     print(f"violations = {violations}")
+    print(f"cpu_min = {tree_cpu_minutes():.2f}")
     return 0
 
 

@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -81,3 +83,11 @@ def test_bad_drc_deck_fails(tmp_path, name):
 
 def test_step_cpu_takes_the_last_time_line_of_each_log():
     assert flow_run.step_cpu(CASES / "flow_logs") == {"2_1_floorplan": 45.33, "5_2_route": 1846.37}
+
+
+def test_tree_cpu_counts_a_finished_child():
+    burn = "import resource\nwhile resource.getrusage(resource.RUSAGE_SELF).ru_utime < 0.6:\n    pass\n"
+    before = flow_run.tree_cpu_minutes()
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    seconds = (flow_run.tree_cpu_minutes() - before) * 60
+    assert 0.6 <= seconds < 1.0
