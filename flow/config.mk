@@ -56,10 +56,12 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_REPORT_METRICS = 1
 
 # Pin access is found by the detailed router, which does it again from scratch. Done here
-# as well, it cost about 450 s of CPU in every run.
+# as well, it cost about 450 s of CPU in every run. The same hook gives the antenna repair of
+# global routing a margin, so that the detailed router runs once.
 export PRE_GLOBAL_ROUTE_TCL = $(TICK_ROOT)/flow/pre_global_route.tcl
 
 # Ten iterations bound the router's time on violations it cannot clear, and any that remain
 # are counted in the violations figure. One access point for each pin in place of three cut
 # the router's pin access from about 450 s to 110 s.
 export DETAILED_ROUTE_ARGS = -droute_end_iter 10 -min_access_points 1 -verbose 1
+export PRE_DETAIL_ROUTE_TCL = $(TICK_ROOT)/flow/pre_detail_route.tcl

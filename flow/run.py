@@ -138,7 +138,7 @@ def main():
         TICK_ROOT=str(ROOT),
         TICK_RING_STAGES=str(ring_stages(ROOT / "mk" / "rtl.mk")),
         TICK_RTL=str(rtl),
-        NUM_CORES="2",
+        NUM_CORES="1",
     )
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"KLAYOUT_DRC_FILE={deck}"]
 
