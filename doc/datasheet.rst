@@ -452,9 +452,9 @@ gate nothing.
   take it past its 60 min of wall time on 8 cores. Their rows (loop_td_rise,
   model_kept, model_nist, model_agree and the three flow rows) are therefore pending, with the
   figures of the runs named in the table.
-- The flow's slow-corner setup slack read -0.33 ns in its last complete run, before the loop's
-  sums were pipelined a clock ahead. A placement-free check of the pipelined RTL gave +1.57 ns, and
-  the whole flow has not been run on it.
+- The flow of the pipelined RTL read 0.52 ns at the slow corner (its hold slack, with 1.02 ns of
+  setup slack), 0.155 ns at the fast corner and no violations in a ``signoff sim`` run of
+  ``benches/long.toml``, which took 9.0 CPU min.
 - tau is 128.8 ps at ss_cold on the extracted latch, over the stretch row's 100 ps. The
   extracted wiring adds about 15.5 fF to each latch node.
 - After a 50 mV droop at ss_cold the mean t_d settles 2.7 units above its level before the droop,

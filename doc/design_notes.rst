@@ -402,6 +402,63 @@ complete run took 27 CPU min, most of it in detailed routing. On the same layout
 one-thread DRC and the kit's deep deck both found the planted met1 and met2 faults of a small test
 layout.
 
+Pins on the grid's via stacks
+-----------------------------
+The flow of the pipelined tick_ctrl (7281 cells) ended with 22 routing and 44 KLayout DRC
+violations, every one a met3 spacing between VSS and a pin on the east edge (code_in, code,
+threshold, td). With the default 1 um core margin the grid's last met4 strap fell on the core's
+east edge, and its via stack down to the met1 rails put met3 0.22 um from pins that reach 0.8 um
+into the die, where 0.3 um is needed. The detailed router spent six of its ten passes on them, in
+both of its runs. A 2 um core margin clears the pins, and the next run read no violations.
+
+Setup slack lost after placement
+--------------------------------
+With the pins clear the slow corner still missed setup by 0.32 ns. The repair after the clock tree
+read +0.64 ns on placement parasitics and stopped, because its 0.2 ns margin was met. The worst
+paths start at set_len, which arrives 4 ns into the clock behind a hold buffer, and run through
+the set size's clamp and compares and the tracker's counts to the enable of level. That repair
+now aims 1.3 ns over and takes every endpoint under the margin, and the routed netlist kept 1.0 ns
+of setup slack. The slow corner's figure is now its hold slack.
+
+Each run is ``signoff sim benches/long.toml flow`` (no corners), with the CPU user time of the
+whole ``signoff sim`` process:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - slack_slow_ns
+     - slack_fast_ns
+     - violations
+     - CPU
+   * - pipelined RTL, one thread
+     - -0.3549
+     - 0.1547
+     - 66
+     - 1074 s
+   * - 2 um core margin, two threads
+     - -0.3159
+     - 0.1551
+     - 0
+     - 613 s
+   * - setup repaired to 1.3 ns on every endpoint after the tree, metric reports skipped
+     - 0.5206 (setup 0.9872)
+     - 0.1550
+     - 0
+     - 605 s
+   * - antenna margin in global routing, one thread but for the detailed router
+     - 0.5194 (setup 1.0221)
+     - 0.1550
+     - 0
+     - 542 s (cpu_min 9.01)
+
+The last two changes only cut CPU. At the stock antenna margin the routed wires still broke the
+rule on one or two nets, and the detailed router ran again after the diodes went in (about 95 s).
+With a 30% margin in global routing the check after routing finds nothing. On the same input
+global placement took 46 s of CPU on two threads and 21 s on one, the clock tree 15 and 11 s,
+global routing 46 and 37 s, and the detailed router 310 and 364 s, so the router alone runs on
+two threads.
+
 ngspice and d_cosim traps
 -------------------------
 - ``>`` in a ``.control`` expression is a redirection. Comparisons use ``gt`` and ``lt``.

@@ -154,7 +154,7 @@ machine shared with three to eight other runs, so their times are high by up to 
 | model (two supplies) | 23.2 min | 26.3 min | 27.3 min | 25.1 min | 12 min |
 | agree | 13.7 min | 17.4 min | 14.3 min | 13.1 min | 5 min |
 | cosim, up to 128 bit cycles | 18.3 min | 23 min wall | 21 min wall | 23 min wall | 14 min |
-| flow (no corners) | 27 min | | | | 10 min with loop_bench |
+| flow (no corners) | 9.0 min | | | | 10 min with loop_bench |
 
 The main run is over its budget at ss_cold and stays on the pending list. The attempts, each at tt
 on one thread:
