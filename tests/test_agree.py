@@ -86,6 +86,12 @@ def test_point_codes_sit_on_both_sides():
 
 # COMPARISON
 
+def compare(latch, sweep, named, rows):
+    """The bench's comparison with the TDC read through a known table of bins."""
+    inputs = agree.model_delays(latch, named, rows)
+    return agree.compare(named, rows, inputs, [model.tdc_code(sweep, model_s) for _, model_s in inputs])
+
+
 def rows_for(named, shifts, offset=1.0e-3):
     rows = []
     for (name, code), shift in zip(named.items(), shifts):
@@ -97,7 +103,7 @@ def rows_for(named, shifts, offset=1.0e-3):
 
 def test_compare_agrees_with_itself():
     named = agree.point_codes(latch())
-    figures, worst = agree.compare(latch(), sweep(), named, rows_for(named, [0] * 10))
+    figures, worst = compare(latch(), sweep(), named, rows_for(named, [0] * 10))
     assert worst == 0
     assert figures["plus_5mv_dvi_mv"] == pytest.approx(4.8)
     assert figures["plus_1mv_td_units"] > figures["plus_20mv_td_units"]
@@ -106,7 +112,7 @@ def test_compare_agrees_with_itself():
 @pytest.mark.parametrize("shifts", [[0, 2, 0, -1, 0, 0, 0, 0, 0, 0], [0, -1, 0, 2, 0, 0, 0, 0, 0, 0]])
 def test_compare_takes_the_worst_either_way(shifts):
     named = agree.point_codes(latch())
-    _, worst = agree.compare(latch(), sweep(), named, rows_for(named, shifts))
+    _, worst = compare(latch(), sweep(), named, rows_for(named, shifts))
     assert worst == 2
 
 
@@ -114,7 +120,7 @@ def test_compare_catches_a_slow_model():
     named = agree.point_codes(latch())
     rows = rows_for(named, [0] * 10)
     slow = model_params.Latch(tau_s=2 * TAU, t0_s=T0, offset_v=1e-3, point=130.0, lsb_v=LSB, rms_s=0.0, held={})
-    _, worst = agree.compare(slow, sweep(), named, rows)
+    _, worst = compare(slow, sweep(), named, rows)
     assert worst >= math.log(20) * TAU / BIN - 1
 
 
@@ -124,11 +130,40 @@ def test_compare_rejects_a_point_on_the_wrong_side():
     code, held, delay, td = rows[0]
     rows[0] = (code, 1.0e-3 - (held - 1.0e-3), delay, td)
     with pytest.raises(ValueError):
-        agree.compare(latch(), sweep(), named, rows)
+        compare(latch(), sweep(), named, rows)
 
 
 def test_compare_rejects_points_out_of_order():
     named = agree.point_codes(latch())
     rows = rows_for(named, [0] * 10)
     with pytest.raises(ValueError):
-        agree.compare(latch(), sweep(), named, rows[::-1])
+        compare(latch(), sweep(), named, rows[::-1])
+
+
+def test_model_delays_follow_the_equation():
+    named = agree.point_codes(latch())
+    inputs = agree.model_delays(latch(), named, rows_for(named, [0] * 10))
+    dvi, model_s = inputs[0]
+    assert dvi == pytest.approx(0.8e-3)
+    assert model_s == pytest.approx(T0 + TAU * math.log(1 / 0.8))
+    assert inputs[1][0] == pytest.approx(-0.8e-3)
+
+
+def test_compare_needs_a_read_for_every_point():
+    named = agree.point_codes(latch())
+    rows = rows_for(named, [0] * 10)
+    inputs = agree.model_delays(latch(), named, rows)
+    with pytest.raises(ValueError):
+        agree.compare(named, rows, inputs, [45] * 9)
+
+
+def test_placement_error_takes_the_worst_either_way():
+    assert agree.placement_error([1.0e-9, 1.2e-9], [1.0005e-9, 1.1992e-9]) == pytest.approx(0.8e-12)
+    assert agree.placement_error([1.0e-9, 1.2e-9], [0.9992e-9, 1.2005e-9]) == pytest.approx(0.8e-12)
+
+
+def test_placement_error_fails_a_stray_stop():
+    with pytest.raises(RuntimeError):
+        agree.placement_error([1.0e-9, 1.2e-9], [1.0e-9, 1.205e-9])
+    with pytest.raises(ValueError):
+        agree.placement_error([1.0e-9, 1.2e-9], [1.0e-9])

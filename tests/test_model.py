@@ -229,3 +229,32 @@ def test_droop_figures_need_a_settled_tracker():
     cycles = probes(10, 127, 45) + probes(30, 127, 40)
     with pytest.raises(RuntimeError):
         model_bench.droop_figures(cycles, 40, model.with_point(ideal(), 128.0))
+
+
+def test_droop_figures_regain_the_drooped_level():
+    # the droop lifts t_d about the point; the loop holds 47 to 48 once the code has settled
+    before = [cycle(kind="climb", tracking=False)] + probes(100, 127, 45)
+    after = probes(12, 127, 40) + probes(18, 128, 47) + probes(50, 128, 48)
+    figures = model_bench.droop_figures(before + after, len(before), model.with_point(ideal(), 128.0))
+    assert figures["droop_settle_sets"] == 10
+    assert figures["droop_level_units"] == pytest.approx((12 * 47 + 50 * 48) / 62)
+    assert figures["droop_iterations"] == 12
+    assert figures["droop_before_units"] == pytest.approx(45)
+
+
+def test_droop_figures_regain_a_lower_level_too():
+    before = probes(100, 127, 45)
+    after = probes(20, 127, 49) + probes(60, 126, 42)
+    figures = model_bench.droop_figures(before + after, len(before), model.with_point(ideal(), 126.0))
+    assert figures["droop_settle_sets"] == 18
+    assert figures["droop_level_units"] == pytest.approx(42)
+    assert figures["droop_iterations"] == 19
+
+
+@pytest.mark.parametrize("after, settle", [(probes(8, 126, 45) + probes(8, 125, 45), 16),
+                                           (probes(20, 126, 45) + probes(10, 128, 45), 19)])
+def test_droop_figures_without_a_settled_code_read_the_whole_window(after, settle):
+    before = probes(100, 127, 45)
+    figures = model_bench.droop_figures(before + after, len(before), model.with_point(ideal(), 128.0))
+    assert figures["droop_iterations"] == len(after) // 4 and figures["droop_settle_sets"] == settle
+    assert "droop_level_units" not in figures

@@ -298,3 +298,159 @@ def test_latch_body_drives_the_phases_straight():
         assert f"Xb{phase} " not in body
     assert ".options reltol=1e-4 klu" in body
     assert "sky130_fd_sc_hd__buf_1" in body
+
+
+# FREE-RUNNING LAP AND PROBES
+
+def test_lap_body_stops_after_the_lap():
+    body = model_params.lap_body(240e-12)
+    assert [line for line in body.splitlines() if line.startswith("tran ")] == ["tran 10p 8.5n 0 10p"]
+    assert "meas tran detector_delay" in body
+    assert 'echo "lap $&period $&detector_delay"' in body
+    assert "alterparam" not in body and "wrdata" not in body
+    assert body.endswith(".endc\n.end\n")
+
+
+def test_read_lap():
+    lap = model_params.read_lap("noise\nlap 5.36319e-10 4.1116e-10\n")
+    assert lap.period_s == pytest.approx(5.36319e-10) and lap.detector_s == pytest.approx(4.1116e-10)
+    assert lap.cycle_s == pytest.approx(7 * 5.36319e-10 + 3.5e-9)
+    assert lap.start_s == pytest.approx(2 * 5.36319e-10 + 2.5e-9)
+    assert lap.range_s == pytest.approx(64 * 5.36319e-10)
+
+
+@pytest.mark.parametrize("text", ["", "lap 5e-10\n", "lap x 4e-10\n", "lap 5e-10 4e-10\nlap 5e-10 4e-10\n",
+                                  "lap -5e-10 4e-10\n", "lap 5e-10 nan\n"])
+def test_garbled_lap_fails(text):
+    with pytest.raises(ValueError):
+        model_params.read_lap(text)
+
+
+LAP = model_params.Lap(period_s=540e-12, detector_s=400e-12)
+
+
+def test_probe_wave_places_each_stop():
+    ramp = 240e-12
+    delays = [1.3e-9, 1.55e-9]
+    points = model_params.probe_wave(delays, ramp, LAP).split()
+    times = [float(value) for value in points[0::2]]
+    assert times == sorted(times)
+    for index, delay in enumerate(delays):
+        rise = times[1 + 4 * index]
+        # start crosses half-way 50 ps into its edge; stop one detector delay after the ramp's middle
+        start_half = index * LAP.cycle_s + LAP.start_s + 50e-12
+        assert rise + ramp / 2 + LAP.detector_s - start_half == pytest.approx(delay)
+        fall = times[3 + 4 * index]
+        assert index * LAP.cycle_s + LAP.start_s + 4 * LAP.period_s < fall < (index + 1) * LAP.cycle_s + 2 * LAP.period_s + 1e-9
+    assert points[1::2] == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}", "0"]
+
+
+def test_probe_wave_rejects_a_stop_outside_the_cycle():
+    with pytest.raises(ValueError):
+        model_params.probe_wave([1.3e-9, 2.5e-9], 240e-12, LAP)
+    with pytest.raises(ValueError):
+        model_params.probe_wave([0.2e-9], 240e-12, LAP)
+
+
+def test_probe_body_runs_one_cycle_a_stop():
+    body = model_params.probe_body([1.3e-9, 1.4e-9, 1.5e-9], 240e-12, LAP)
+    assert ".param lap=5.4e-10" in body
+    assert "Vstop stop_in 0 pwl(" in body and "pulse(0 {vdd} {t_start+stop_first}" not in body
+    assert f"tran {LAP.cycle_s!r} {3 * LAP.cycle_s + 0.05e-9!r}" in body
+    assert body.count("meas tran pin_delay") == 3 and 'echo "probe 3 $&pin_delay"' in body
+    assert "wrdata tdc_probe.txt v(vdd) v(done) v(fine0)" in body
+    assert "Xdetect vdd 0 q qb stop bit tick_detect" in body and "Xbstop" not in body
+
+
+def test_read_probe_delays():
+    text = "probe 1 1.3e-09\nnoise\nprobe 2 1.41e-09\n"
+    assert model_params.read_probe_delays(text, 2) == pytest.approx([1.3e-9, 1.41e-9])
+
+
+@pytest.mark.parametrize("text", ["probe 1 1.3e-09\n", "probe 2 1.3e-09\nprobe 1 1.4e-09\n",
+                                  "probe 1 1.3e-09\nprobe 2 x\n", "probe 1 1.3e-09\nprobe 2 -1e-9\n",
+                                  "probe 1 1.3e-09 7\nprobe 2 1.4e-09\n"])
+def test_garbled_probe_delays_fail(text):
+    with pytest.raises(ValueError):
+        model_params.read_probe_delays(text, 2)
+
+
+# DROOP
+
+def test_gain_codes_cover_probes_and_both_groups():
+    codes = model_params.gain_codes(132.4, 52, 161)
+    assert codes == [56, 74, 92, 126, 129, 131, 132, 133, 135, 138, 172, 190, 208]
+    clipped = model_params.gain_codes(20.2, 0, 101)
+    assert clipped[0] == 0 and clipped[-1] == 96 and len(clipped) == len(set(clipped))
+
+
+def test_staircase_gain_known_answer():
+    steps = np.array([held(code) for code in range(50, 210)]) + 3e-6 * np.sin(np.arange(160))
+    codes = [56, 92, 129, 132, 135, 172, 208]
+    measured = [0.97 * steps[code - 50] - 20e-6 for code in codes]
+    gain, offset, miss = model_params.staircase_gain(steps, 50, codes, measured)
+    assert gain == pytest.approx(0.97, abs=1e-9)
+    assert offset == pytest.approx(-20e-6, abs=1e-12)
+    assert miss < 1e-12
+    measured[3] += 4e-6
+    assert model_params.staircase_gain(steps, 50, codes, measured)[2] > 3e-6
+
+
+@pytest.mark.parametrize("codes, values", [([56, 92], [1e-3, 2e-3]), ([56, 92, 300], [1e-3, 2e-3, 3e-3]),
+                                           ([56, 92, 129], [1e-3, math.nan, 3e-3]), ([56, 92, 129], [1e-3, 2e-3])])
+def test_garbled_gain_fit_fails(codes, values):
+    steps = np.array([held(code) for code in range(50, 210)])
+    with pytest.raises(ValueError):
+        model_params.staircase_gain(steps, 50, codes, values)
+
+
+def test_staircase_gain_rejects_a_falling_staircase():
+    steps = np.array([held(code) for code in range(50, 210)])
+    codes = [60, 100, 140]
+    with pytest.raises(ValueError):
+        model_params.staircase_gain(steps, 50, codes, [-steps[code - 50] for code in codes])
+
+
+def droop_runs(monkeypatch, tmp_path, miss_v=0.0):
+    """measure_droop with its block runs replaced by an ideal latch, array and ring at 1.75 V."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    nominal = model.uniform(lsb_v=LSB, point=130.3, tau_s=TAU, bin_s=BIN, t0_s=T0)
+    nominal = model.Parameters(**{**nominal.__dict__, "edges_s": np.arange(40, 60) * BIN + 7e-12, "edge_code": 39})
+    latch = model_params.Latch(tau_s=1.05 * TAU, t0_s=1.06 * T0, offset_v=0.97 * nominal.offset_v, point=130.3,
+                               lsb_v=0.97 * LSB, rms_s=1e-12, held={130: 0.97 * held(130)})
+    seen = {}
+
+    def staircase(env, folder, codes):
+        seen["codes"] = codes
+        values = np.array([0.97 * nominal.steps_v[code] for code in codes])
+        values[len(values) // 2] += miss_v
+        return values
+
+    monkeypatch.setattr(model_params, "measure_latch", lambda env, folder: latch)
+    monkeypatch.setattr(model_params, "run_staircase", staircase)
+    monkeypatch.setattr(model_params, "measure_lap",
+                        lambda env, folder, ramp: model_params.Lap(period_s=1.04 * RING_PERIOD, detector_s=4e-10))
+    monkeypatch.setattr(model_params, "size_noise", lambda env, folder: (0.3e-3, 0.5))
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_VDD": "1.8"}
+    return nominal, latch, seen, lambda: model_params.measure_droop(env, tmp_path, 1.75, nominal)
+
+
+def test_droop_scales_the_nominal_tables(monkeypatch, tmp_path):
+    nominal, latch, seen, run = droop_runs(monkeypatch, tmp_path)
+    drooped, checks = run()
+    assert drooped.tau_s == latch.tau_s and drooped.t0_s == latch.t0_s and drooped.offset_v == latch.offset_v
+    assert drooped.steps_v == pytest.approx(0.97 * nominal.steps_v, abs=1e-12)
+    assert drooped.bin_s == pytest.approx(1.04 * BIN)
+    assert drooped.edges_s == pytest.approx(1.04 * nominal.edges_s)
+    assert drooped.range_s == pytest.approx(64 * 1.04 * RING_PERIOD)
+    assert drooped.origin_units == nominal.origin_units and drooped.edge_code == nominal.edge_code
+    assert drooped.noise_v == pytest.approx(0.3e-3)
+    assert checks["stair_gain"] == pytest.approx(0.97) and checks["lap_scale"] == pytest.approx(1.04)
+    assert seen["codes"][0] == 54 and seen["codes"][-1] == 206
+
+
+def test_droop_fails_a_staircase_off_the_nominal_shape(monkeypatch, tmp_path):
+    _, _, _, run = droop_runs(monkeypatch, tmp_path, miss_v=0.05 * LSB)
+    with pytest.raises(RuntimeError):
+        run()

@@ -9,7 +9,7 @@ import numpy as np
 from tick import model, model_params, netlist
 
 POINTS_MV = (1, 2, 5, 10, 20)
-STEP_BINS = 0.25
+STOP_TOLERANCE_S = 2e-12    # stop's placement in the TDC run, against the model's time
 READ_NS = 31.9
 CORE = netlist.ROOT / "cells/tick_core.spice"
 CORE_PORTS = ".subckt tick_core vdd vss clk q qb"
@@ -110,25 +110,40 @@ def point_codes(latch):
     return codes
 
 
-def compare(latch, sweep, named, rows):
-    """Figures of each point and the largest |transistors - model| in TDC units."""
+def model_delays(latch, named, rows):
+    """dVi of each point and the start-to-stop time that the model gives it."""
     if [row[0] for row in rows] != list(named.values()):
         raise ValueError("the points ran do not match the codes asked for")
+    inputs = []
+    for name, (code, held, _, _) in zip(named, rows):
+        dvi = held - latch.offset_v
+        if (dvi > 0) != name.startswith("plus"):
+            raise ValueError(f"{name}: the input at code {code} lies on the wrong side ({dvi * 1e3:.3f} mV)")
+        inputs.append((dvi, model.resolution_s(latch, dvi)))
+    return inputs
+
+
+def compare(named, rows, inputs, model_codes):
+    """Figures of each point and the largest |transistors - model| in TDC units."""
+    if not len(named) == len(rows) == len(inputs) == len(model_codes):
+        raise ValueError("the points, the model's inputs and the TDC's reads do not line up")
     figures = {}
     worst = 0
-    for name, (code, held, delay, td) in zip(named, rows):
-        dvi = held - latch.offset_v
-        expected = name.startswith("plus")
-        if (dvi > 0) != expected:
-            raise ValueError(f"{name}: the input at code {code} lies on the wrong side ({dvi * 1e3:.3f} mV)")
-        model_s = model.resolution_s(latch, dvi)
-        model_td = model.tdc_code(sweep, model_s)
-        if model_td is None:
-            raise ValueError(f"{name}: the model times out")
+    for name, (_, _, delay, td), (dvi, model_s), model_td in zip(named, rows, inputs, model_codes):
         worst = max(worst, abs(td - model_td))
         figures |= {f"{name}_dvi_mv": dvi * 1e3, f"{name}_td_units": td, f"{name}_model_units": model_td,
                     f"{name}_td_ps": delay * 1e12, f"{name}_model_ps": model_s * 1e12}
     return figures, worst
+
+
+def placement_error(wanted, placed):
+    """Largest distance (s) between the start-to-stop times asked of the TDC run and those it got."""
+    if len(wanted) != len(placed):
+        raise ValueError(f"{len(placed)} stops placed for {len(wanted)} times")
+    error = max(abs(got - asked) for asked, got in zip(wanted, placed))
+    if error > STOP_TOLERANCE_S:
+        raise RuntimeError(f"a stop came {error * 1e12:.2f} ps from its time, over {STOP_TOLERANCE_S * 1e12:g} ps")
+    return error
 
 
 def main():
@@ -143,13 +158,17 @@ def main():
         env, points_body(list(named.values())), core=False)
     rows = parse_points(netlist.run_ngspice(folder, "points", deck), vdd)
 
-    inputs = [abs(row[1] - latch.offset_v) for row in rows]
-    first_s, last_s = model_params.sweep_window(latch, max(inputs), min(inputs))
-    sweep = model_params.measure_tdc(env, folder, first_s, last_s, STEP_BINS, model_params.RAMP_TAUS * latch.tau_s)
-    figures, worst = compare(latch, sweep, named, rows)
+    # The TDC block is read at the model's own start-to-stop times, which needs no bin edges.
+    inputs = model_delays(latch, named, rows)
+    wanted = [model_s for _, model_s in inputs]
+    lap, placed, model_codes = model_params.measure_probes(env, folder, wanted,
+                                                           model_params.RAMP_TAUS * latch.tau_s)
+    error = placement_error(wanted, placed)
+    figures, worst = compare(named, rows, inputs, model_codes)
 
     for name, value in {"tau_ps": latch.tau_s * 1e12, "t0_ns": latch.t0_s * 1e9, "offset_mv": latch.offset_v * 1e3,
-                        "bin_ps": sweep.bin_s * 1e12, "origin_units": sweep.origin_units}.items():
+                        "bin_ps": lap.period_s / model_params.RING_BINS * 1e12,
+                        "stop_error_ps": error * 1e12}.items():
         print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

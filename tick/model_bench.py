@@ -25,7 +25,7 @@ SEQUENCE_BITS = 128
 DROOP_SEED = 20263
 DROOP_AT = 12000            # bit cycle of the droop, well after the 4096-bit settle
 DROOP_AFTER = 6000
-LEVEL_SETS = 64             # sets before the droop that give the mean t_d to regain
+LEVEL_SETS = 64             # tracker sets needed before the droop, and the sets of the end figures
 WINDOW_SETS = 8             # sets averaged when judging the recovery
 TD_TOLERANCE = 1.0          # TDC units
 CODE_TOLERANCE = 0.25       # codes
@@ -77,6 +77,12 @@ def sets_until(values, target, tolerance):
 
 
 def droop_figures(cycles, at, drooped):
+    """Sets after the droop until the mean t_d and the code reach the drooped circuit's own levels.
+
+    The mean t_d to regain is the one the loop holds once the code has settled on the drooped point,
+    because a droop moves t_d about the point as well (about 2.7 units at ss_cold). A code that never
+    settles leaves no such level, and both figures then read the whole window.
+    """
     tracking = [index for index, cycle in enumerate(cycles[:at]) if not cycle.tracking]
     start = tracking[-1] + 1 if tracking else 0
     before = probe_sets(cycles, start, at)
@@ -85,26 +91,33 @@ def droop_figures(cycles, at, drooped):
         raise RuntimeError(f"only {len(before)} tracker sets before the droop, {LEVEL_SETS} needed")
     if len(after) < 2 * WINDOW_SETS:
         raise RuntimeError(f"only {len(after)} sets after the droop")
-    level = np.mean([entry[1] for entry in before[-LEVEL_SETS:]])
     point = model.balance_code(drooped)
     if point is None:
         raise RuntimeError("the drooped balance point lies outside the measured staircase")
 
     td_means = [entry[1] for entry in after]
     code_means = [entry[2] for entry in after]
-    regained = sets_until(td_means, level, TD_TOLERANCE)
     settled = sets_until(code_means, point, CODE_TOLERANCE)
-    if regained is None or settled is None:
-        print(f"note: within {len(after)} sets after the droop the mean t_d "
-              f"{'never came back' if regained is None else 'came back'} and the code "
-              f"{'never settled' if settled is None else 'settled'}", file=sys.stderr)
-    return {
+    converged = settled is not None and len(after) >= settled + 2 * WINDOW_SETS
+    regained = None
+    if converged:
+        level = np.mean(td_means[settled + WINDOW_SETS:])
+        regained = sets_until(td_means, level, TD_TOLERANCE)
+    if regained is None:
+        state = "settled too late to give a level" if settled is not None else "never settled"
+        if converged:
+            state = "settled but the mean t_d never came back to its level"
+        print(f"note: within {len(after)} sets after the droop the code {state}", file=sys.stderr)
+    figures = {
         "droop_iterations": len(after) if regained is None else regained,
         "droop_settle_sets": len(after) if settled is None else settled,
-        "droop_level_units": level,
+        "droop_before_units": np.mean([entry[1] for entry in before[-LEVEL_SETS:]]),
         "droop_end_units": np.mean(td_means[-LEVEL_SETS:]),
         "droop_end_code": np.mean(code_means[-LEVEL_SETS:]),
     }
+    if converged:
+        figures["droop_level_units"] = level
+    return figures
 
 
 def swap_to(drooped):
@@ -115,6 +128,10 @@ def swap_to(drooped):
 
 # BENCH
 
+def cpu_s(started):
+    return time.process_time() - started + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def main():
     env = netlist.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -123,9 +140,10 @@ def main():
 
     nominal, checks = model_params.measure(env, folder, vdd)
     report(model_params.figures(nominal) | checks)
-    drooped, checks = model_params.measure(env, folder, vdd - DROOP_V)
+    drooped, checks = model_params.measure_droop(env, folder, vdd - DROOP_V, nominal)
     report(model_params.figures(drooped) | checks, prefix="droop_")
     print(f"margin_k = {MARGIN:g}", flush=True)
+    measured = cpu_s(started)
 
     cycles = closed_loop.run(model.Plant(nominal, seed=STREAM_SEED), STREAM_CYCLES, loop_en=True,
                              set_len=SET_LEN, margin=MARGIN, n=RING, seed=STREAM_SEED)
@@ -136,8 +154,10 @@ def main():
                              seed=DROOP_SEED)
     report(droop_figures(cycles, DROOP_AT, drooped))
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"cpu_min = {(time.process_time() - started + children) / 60:.3f}")
+    total = cpu_s(started)
+    print(f"parameters_cpu_min = {measured / 60:.3f}")
+    print(f"loop_cpu_min = {(total - measured) / 60:.3f}")
+    print(f"cpu_min = {total / 60:.3f}")
     return 0
 
 

@@ -16,6 +16,8 @@ NEAR_V = 0.05e-3            # smallest input the model's TDC sweep covers
 FAR_CODES = 76              # far calibration group and its dither
 SWEEP_MARGIN_TAUS = 0.5     # over a bin at every corner, so the sweep brackets the edges on both sides
 RING_BINS = 18              # 2N of tick_tdc, fine codes a lap
+GAIN_OFFSETS = (-76, -58, -40, -6, -3, -1, 0, 1, 3, 6, 40, 58, 76)
+MAX_STAIR_MISS_LSB = 0.02   # drooped staircase against the nominal one's shape
 RAMP_TAUS = 3.0             # detector input's fall in the TDC sweep, about the latch's own slope at its threshold
 VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -168,12 +170,41 @@ def stair_codes(point):
     return list(range(max(0, centre - STAIR_CODES), min(model.CODES - 1, centre + STAIR_CODES) + 1))
 
 
-def measure_staircase(env, folder, point):
-    codes = stair_codes(point)
+def run_staircase(env, folder, codes):
+    """Held q - qb (V) at each code of the list, one code a cycle of the inject deck."""
     (Path(folder) / "inject_staircase.txt").unlink(missing_ok=True)
     deck = "injection staircase about the point\n" + netlist.assemble(env, staircase_body(codes), core=False)
     netlist.run_ngspice(folder, "inject", deck)
-    return codes[0], read_staircase(Path(folder) / "inject_staircase.txt", codes)
+    return read_staircase(Path(folder) / "inject_staircase.txt", codes)
+
+
+def measure_staircase(env, folder, point):
+    codes = stair_codes(point)
+    return codes[0], run_staircase(env, folder, codes)
+
+
+def gain_codes(point, first_code, count):
+    """Codes that the loop uses about a point (probes, both calibration groups), inside a measured staircase."""
+    centre = int(round(point))
+    last = first_code + count - 1
+    return sorted({min(max(centre + offset, first_code), last) for offset in GAIN_OFFSETS})
+
+
+def staircase_gain(steps, first_code, codes, held):
+    """Gain and offset that carry a staircase onto the held inputs at some of its codes, and the worst miss (V)."""
+    held = np.asarray(held, dtype=float)
+    if len(codes) != len(held) or len(set(codes)) < 3:
+        raise ValueError("the gain fit needs at least three distinct codes, each with its held input")
+    if not all(first_code <= code < first_code + len(steps) for code in codes):
+        raise ValueError("a code of the gain fit lies outside the staircase")
+    if not np.all(np.isfinite(held)):
+        raise ValueError("a held input of the gain fit is not finite")
+    base = np.array([steps[code - first_code] for code in codes])
+    design = np.column_stack([base, np.ones_like(base)])
+    (gain, offset), _, _, _ = np.linalg.lstsq(design, held, rcond=None)
+    if not gain > 0:
+        raise ValueError(f"the held inputs do not follow the staircase (gain {gain:g})")
+    return float(gain), float(offset), float(np.max(np.abs(held - design @ [gain, offset])))
 
 
 # TDC
@@ -196,13 +227,13 @@ def core_line(name):
     return lines[0]
 
 
-def sweep_body(first_s, last_s, step_bins, ramp_s):
-    """The tdc_bin deck with stop swept from first_s to last_s after start, step_bins of a bin a step.
+def tdc_body(ramp_s):
+    """The tdc_bin deck with start driven straight and stop from the detector, which the sweep and the probes share.
 
     start is driven straight with 100 ps edges, as the logic's bridge does, and stop comes from the
-    detector, whose latch-side input falls from vdd/2 to 0 in ramp_s.
+    detector, whose latch-side input falls from vdd/2 to 0 in ramp_s. The free-running lap's run also
+    times the detector.
     """
-    share = RING_BINS / step_bins
     body = deck_body("tdc_bin")
     # At the default tolerance the ring ran about 1% slow in this deck, which then read a unit low at
     # 48 units against the whole circuit at tt.
@@ -214,12 +245,17 @@ def sweep_body(first_s, last_s, step_bins, ramp_s):
                       f"Xdetect vdd 0 q qb stop bit tick_detect\n{core_line('Cw_stop').replace('vss', '0')}\n")
     body = substitute(body, "{t_start+1.25*lap} 100p", f"{{t_start+stop_first}} {ramp_s:.4g}")
     body = substitute(body, "{2.75*lap+settle+0.4n}", "{4*lap+settle+0.4n-stop_first}")
-    body = substitute(body, "{cycle+lap/72}", f"{{cycle+lap/{share:g}}}")
     body = substitute(body, "period/18", f"period/{RING_BINS}")
     body = substitute(body, ".param lap=1.5n", ".param lap=1.5n\n.param stop_first={1.25*lap}")
-    body = substitute(body, "save v(xdut.x0) v(vdd)\ntran 10p 8.5n 0 10p\n",
+    return substitute(body, "save v(xdut.x0) v(vdd)\ntran 10p 8.5n 0 10p\n",
                       "save v(xdut.x0) v(vdd) v(stop_in) v(stop)\ntran 10p 8.5n 0 10p\n"
                       "meas tran detector_delay trig v(stop_in) val=$&half rise=1 targ v(stop) val=$&half rise=1\n")
+
+
+def sweep_body(first_s, last_s, step_bins, ramp_s):
+    """The tdc_bin deck with stop swept from first_s to last_s after start, step_bins of a bin a step."""
+    share = RING_BINS / step_bins
+    body = substitute(tdc_body(ramp_s), "{cycle+lap/72}", f"{{cycle+lap/{share:g}}}")
     body = substitute(body, "alterparam lap = $&period",
                       f"let stop_at = {first_s:.6g} - detector_delay\n"
                       "alterparam lap = $&period\nalterparam stop_first = $&stop_at")
@@ -227,6 +263,122 @@ def sweep_body(first_s, last_s, step_bins, ramp_s):
                       f"let sweep_steps = floor({last_s - first_s:.6g}/(period/{share:g})) + 1\n"
                       'echo "sweep_steps = $&sweep_steps"\n'
                       "let stop_time = sweep_steps*cycle + 0.05e-9")
+
+
+def lap_body(ramp_s):
+    """The free-running lap of the tdc_bin deck alone, with the detector's delay for a ramp of ramp_s."""
+    body = tdc_body(ramp_s)
+    body = body[:body.index("alterparam lap = $&period")]
+    return body + 'echo "lap $&period $&detector_delay"\n.endc\n.end\n'
+
+
+@dataclass(frozen=True)
+class Lap:
+    period_s: float
+    detector_s: float       # detector input's half-way crossing to stop's
+
+    @property
+    def cycle_s(self):
+        """One stop's cycle in the tdc_bin deck: clear, start, four laps and the settle before the read."""
+        return 7 * self.period_s + 3.5e-9
+
+    @property
+    def start_s(self):
+        return 2 * self.period_s + 2.5e-9
+
+    @property
+    def range_s(self):
+        return 64 * self.period_s
+
+
+def read_lap(text):
+    lines = [line.split() for line in text.splitlines() if line.startswith("lap ")]
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise ValueError("expected one line 'lap PERIOD DETECTOR_DELAY'")
+    try:
+        period, detector = float(lines[0][1]), float(lines[0][2])
+    except ValueError as error:
+        raise ValueError(f"garbled lap line: {' '.join(lines[0])}") from error
+    if not (math.isfinite(period) and math.isfinite(detector)) or not (0 < period < 10e-9 and 0 < detector < 2e-9):
+        raise ValueError(f"lap line out of range: {' '.join(lines[0])}")
+    return Lap(period_s=period, detector_s=detector)
+
+
+def measure_lap(env, folder, ramp_s):
+    deck = "TDC ring's free-running lap and the detector's delay\n" + netlist.assemble(env, lap_body(ramp_s), core=False)
+    return read_lap(netlist.run_ngspice(folder, "tdc_lap", deck))
+
+
+def probe_wave(delays_s, ramp_s, lap):
+    """PWL of the detector's input: one ramp a cycle, timed so that stop reaches its pin delays_s[k] after start.
+
+    start crosses half-way 50 ps into its 100 ps edge, and stop one detector delay after the ramp's
+    middle. stop falls where the tdc_bin sweep lets it fall, after the read and before the next clear.
+    """
+    points = ["0 0"]
+    for index, delay in enumerate(delays_s):
+        if not 0.5 * lap.period_s + ramp_s < delay < 4.5 * lap.period_s:
+            raise ValueError(f"a stop {delay * 1e9:.3f} ns after start leaves the deck's cycle")
+        start = index * lap.cycle_s + lap.start_s
+        rise = start + 50e-12 + delay - ramp_s / 2 - lap.detector_s
+        fall = start + ramp_s + 5 * lap.period_s + 1.4e-9
+        points += [f"{rise:.6e} 0", f"{rise + ramp_s:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + 100e-12:.6e} 0"]
+    return " ".join(points)
+
+
+def probe_body(delays_s, ramp_s, lap):
+    """The tdc_bin deck at the measured lap, with stop placed once a cycle at each of delays_s."""
+    body = tdc_body(ramp_s)
+    circuit, control = body[:body.index(".control")], body[body.index(".control"):]
+    circuit = substitute(circuit, ".param lap=1.5n", f".param lap={lap.period_s!r}")
+    stop = re.search(r"^Vstop stop_in 0 pulse\(.*\)\n", circuit, re.MULTILINE)
+    if not stop:
+        raise RuntimeError("the tdc_bin deck has no stop pulse Vstop")
+    circuit = substitute(circuit, stop.group(0), f"Vstop stop_in 0 pwl({probe_wave(delays_s, ramp_s, lap)})\n")
+
+    outputs = " ".join(f"v({name})" for name in ["vdd"] + output_names())
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"save v(start) v(stop) {outputs}",
+             f"tran {lap.cycle_s!r} {len(delays_s) * lap.cycle_s + 0.05e-9!r}"]
+    for index in range(1, len(delays_s) + 1):
+        lines += [f"meas tran pin_delay trig v(start) val=$&half rise={index} targ v(stop) val=$&half rise={index}",
+                  f'echo "probe {index} $&pin_delay"']
+    lines += [f"linearize {outputs}", f"wrdata tdc_probe.txt {outputs}", ".endc", ".end"]
+    if "tran $&cycle $&stop_time" not in control:
+        raise RuntimeError("the tdc_bin deck no longer reads its stop sweep as this bench expects")
+    return circuit + "\n".join(lines) + "\n"
+
+
+def read_probe_delays(text, count):
+    """Start-to-stop times at the pins of each probe cycle, in order."""
+    delays = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "probe":
+            continue
+        try:
+            index, delay = int(fields[1]), float(fields[2])
+        except (ValueError, IndexError) as error:
+            raise ValueError(f"garbled probe line: {line!r}") from error
+        if len(fields) != 3 or index != len(delays) + 1 or not (math.isfinite(delay) and delay > 0):
+            raise ValueError(f"probe line out of order or without a delay: {line!r}")
+        delays.append(delay)
+    if len(delays) != count:
+        raise ValueError(f"{len(delays)} probe delays, expected {count}")
+    return delays
+
+
+def measure_probes(env, folder, delays_s, ramp_s):
+    """The TDC's decoded code with stop at each start-to-stop time, and the times stop came at the pins."""
+    folder = Path(folder)
+    lap = measure_lap(env, folder, ramp_s)
+    (folder / "tdc_probe.txt").unlink(missing_ok=True)
+    deck = "TDC read with stop at the model's start-to-stop times\n" + netlist.assemble(
+        env, probe_body(delays_s, ramp_s, lap), core=False)
+    text = netlist.run_ngspice(folder, "tdc_probe", deck)
+    placed = read_probe_delays(text, len(delays_s))
+    codes = sweep_codes(folder / "tdc_probe.txt", len(delays_s))
+    return lap, placed, codes
 
 
 def output_names(n=RING_BINS // 2):
@@ -359,6 +511,37 @@ def measure(env, folder, vdd):
     checks = {"fit_rms_ps": latch.rms_s * 1e12,
               "held_mismatch_mv": held_mismatch(latch, first_code, steps) * 1e3,
               "tdc_edges": len(sweep.edges_s)}
+    return parameters, checks
+
+
+def measure_droop(env, folder, vdd, nominal):
+    """Parameters at the drooped supply vdd: what a droop moves is measured there, the rest kept.
+
+    The latch and the noise are run again. The staircase keeps its shape, so only its gain and offset are
+    taken from the codes that the loop uses, and a miss over MAX_STAIR_MISS_LSB fails. The TDC's edges
+    keep their spacing as a share of the lap, so they are scaled by the drooped ring's own lap.
+    """
+    env, folder = at_supply(env, folder, vdd)
+    latch = measure_latch(env, folder)
+    codes = gain_codes(latch.point, nominal.first_code, len(nominal.steps_v))
+    held = run_staircase(env, folder, codes)
+    gain, offset, miss = staircase_gain(nominal.steps_v, nominal.first_code, codes, held)
+    steps = gain * nominal.steps_v + offset
+    if miss > MAX_STAIR_MISS_LSB * gain * nominal.lsb_v:
+        raise RuntimeError(f"the drooped staircase misses the nominal one's shape by {miss * 1e6:.2f} uV")
+    lap = measure_lap(env, folder, RAMP_TAUS * latch.tau_s)
+    scale = lap.period_s / (RING_BINS * nominal.bin_s)
+    sigma, _ = size_noise(env, folder)
+    parameters = model.Parameters(tau_s=latch.tau_s, t0_s=latch.t0_s, offset_v=latch.offset_v,
+                                  first_code=nominal.first_code, steps_v=steps, noise_v=sigma,
+                                  bin_s=lap.period_s / RING_BINS, origin_units=nominal.origin_units,
+                                  range_s=lap.range_s, edges_s=nominal.edges_s * scale,
+                                  edge_code=nominal.edge_code)
+    checks = {"fit_rms_ps": latch.rms_s * 1e12,
+              "held_mismatch_mv": held_mismatch(latch, nominal.first_code, steps) * 1e3,
+              "stair_gain": gain,
+              "stair_miss_uv": miss * 1e6,
+              "lap_scale": scale}
     return parameters, checks
 
 
