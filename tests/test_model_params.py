@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -377,80 +378,44 @@ def test_garbled_probe_delays_fail(text):
 
 # DROOP
 
-def test_gain_codes_cover_probes_and_both_groups():
-    codes = model_params.gain_codes(132.4, 52, 161)
-    assert codes == [56, 74, 92, 126, 129, 131, 132, 133, 135, 138, 172, 190, 208]
-    clipped = model_params.gain_codes(20.2, 0, 101)
-    assert clipped[0] == 0 and clipped[-1] == 96 and len(clipped) == len(set(clipped))
-
-
-def test_staircase_gain_known_answer():
-    steps = np.array([held(code) for code in range(50, 210)]) + 3e-6 * np.sin(np.arange(160))
-    codes = [56, 92, 129, 132, 135, 172, 208]
-    measured = [0.97 * steps[code - 50] - 20e-6 for code in codes]
-    gain, offset, miss = model_params.staircase_gain(steps, 50, codes, measured)
-    assert gain == pytest.approx(0.97, abs=1e-9)
-    assert offset == pytest.approx(-20e-6, abs=1e-12)
-    assert miss < 1e-12
-    measured[3] += 4e-6
-    assert model_params.staircase_gain(steps, 50, codes, measured)[2] > 3e-6
-
-
-@pytest.mark.parametrize("codes, values", [([56, 92], [1e-3, 2e-3]), ([56, 92, 300], [1e-3, 2e-3, 3e-3]),
-                                           ([56, 92, 129], [1e-3, math.nan, 3e-3]), ([56, 92, 129], [1e-3, 2e-3])])
-def test_garbled_gain_fit_fails(codes, values):
-    steps = np.array([held(code) for code in range(50, 210)])
-    with pytest.raises(ValueError):
-        model_params.staircase_gain(steps, 50, codes, values)
-
-
-def test_staircase_gain_rejects_a_falling_staircase():
-    steps = np.array([held(code) for code in range(50, 210)])
-    codes = [60, 100, 140]
-    with pytest.raises(ValueError):
-        model_params.staircase_gain(steps, 50, codes, [-steps[code - 50] for code in codes])
-
-
-def droop_runs(monkeypatch, tmp_path, miss_v=0.0):
+def droop_runs(monkeypatch, tmp_path):
     """measure_droop with its block runs replaced by an ideal latch, array and ring at 1.75 V."""
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     nominal = model.uniform(lsb_v=LSB, point=130.3, tau_s=TAU, bin_s=BIN, t0_s=T0)
-    nominal = model.Parameters(**{**nominal.__dict__, "edges_s": np.arange(40, 60) * BIN + 7e-12, "edge_code": 39})
+    nominal = replace(nominal, edges_s=np.arange(40, 60) * BIN + 7e-12, edge_code=39)
     latch = model_params.Latch(tau_s=1.05 * TAU, t0_s=1.06 * T0, offset_v=0.97 * nominal.offset_v, point=130.3,
                                lsb_v=0.97 * LSB, rms_s=1e-12, held={130: 0.97 * held(130)})
-    seen = {}
-
-    def staircase(env, folder, codes):
-        seen["codes"] = codes
-        values = np.array([0.97 * nominal.steps_v[code] for code in codes])
-        values[len(values) // 2] += miss_v
-        return values
-
+    drooped_steps = np.array([0.97 * held(code) for code in range(50, 211)])
     monkeypatch.setattr(model_params, "measure_latch", lambda env, folder: latch)
-    monkeypatch.setattr(model_params, "run_staircase", staircase)
+    monkeypatch.setattr(model_params, "measure_staircase", lambda env, folder, point: (50, drooped_steps))
     monkeypatch.setattr(model_params, "measure_lap",
                         lambda env, folder, ramp: model_params.Lap(period_s=1.04 * RING_PERIOD, detector_s=4e-10))
     monkeypatch.setattr(model_params, "size_noise", lambda env, folder: (0.3e-3, 0.5))
     env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_VDD": "1.8"}
-    return nominal, latch, seen, lambda: model_params.measure_droop(env, tmp_path, 1.75, nominal)
+    return nominal, latch, drooped_steps, lambda: model_params.measure_droop(env, tmp_path, 1.75, nominal)
 
 
-def test_droop_scales_the_nominal_tables(monkeypatch, tmp_path):
-    nominal, latch, seen, run = droop_runs(monkeypatch, tmp_path)
+def test_droop_scales_the_nominal_edges(monkeypatch, tmp_path):
+    nominal, latch, drooped_steps, run = droop_runs(monkeypatch, tmp_path)
     drooped, checks = run()
     assert drooped.tau_s == latch.tau_s and drooped.t0_s == latch.t0_s and drooped.offset_v == latch.offset_v
-    assert drooped.steps_v == pytest.approx(0.97 * nominal.steps_v, abs=1e-12)
+    assert drooped.first_code == 50 and drooped.steps_v == pytest.approx(drooped_steps)
     assert drooped.bin_s == pytest.approx(1.04 * BIN)
     assert drooped.edges_s == pytest.approx(1.04 * nominal.edges_s)
     assert drooped.range_s == pytest.approx(64 * 1.04 * RING_PERIOD)
     assert drooped.origin_units == nominal.origin_units and drooped.edge_code == nominal.edge_code
     assert drooped.noise_v == pytest.approx(0.3e-3)
-    assert checks["stair_gain"] == pytest.approx(0.97) and checks["lap_scale"] == pytest.approx(1.04)
-    assert seen["codes"][0] == 54 and seen["codes"][-1] == 206
+    assert checks["lap_scale"] == pytest.approx(1.04)
+    assert checks["held_mismatch_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_droop_fails_a_staircase_off_the_nominal_shape(monkeypatch, tmp_path):
-    _, _, _, run = droop_runs(monkeypatch, tmp_path, miss_v=0.05 * LSB)
+def test_probe_body_fails_on_changed_cycle_timing(monkeypatch):
+    original = model_params.deck_body
+
+    def changed(name):
+        return original(name).replace(".param settle={lap+1n}", ".param settle={lap+2n}")
+
+    monkeypatch.setattr(model_params, "deck_body", changed)
     with pytest.raises(RuntimeError):
-        run()
+        model_params.probe_body([1.3e-9], 240e-12, LAP)

@@ -16,8 +16,6 @@ NEAR_V = 0.05e-3            # smallest input the model's TDC sweep covers
 FAR_CODES = 76              # far calibration group and its dither
 SWEEP_MARGIN_TAUS = 0.5     # over a bin at every corner, so the sweep brackets the edges on both sides
 RING_BINS = 18              # 2N of tick_tdc, fine codes a lap
-GAIN_OFFSETS = (-76, -58, -40, -6, -3, -1, 0, 1, 3, 6, 40, 58, 76)
-MAX_STAIR_MISS_LSB = 0.02   # drooped staircase against the nominal one's shape
 RAMP_TAUS = 3.0             # detector input's fall in the TDC sweep, about the latch's own slope at its threshold
 VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -183,30 +181,6 @@ def measure_staircase(env, folder, point):
     return codes[0], run_staircase(env, folder, codes)
 
 
-def gain_codes(point, first_code, count):
-    """Codes that the loop uses about a point (probes, both calibration groups), inside a measured staircase."""
-    centre = int(round(point))
-    last = first_code + count - 1
-    return sorted({min(max(centre + offset, first_code), last) for offset in GAIN_OFFSETS})
-
-
-def staircase_gain(steps, first_code, codes, held):
-    """Gain and offset that carry a staircase onto the held inputs at some of its codes, and the worst miss (V)."""
-    held = np.asarray(held, dtype=float)
-    if len(codes) != len(held) or len(set(codes)) < 3:
-        raise ValueError("the gain fit needs at least three distinct codes, each with its held input")
-    if not all(first_code <= code < first_code + len(steps) for code in codes):
-        raise ValueError("a code of the gain fit lies outside the staircase")
-    if not np.all(np.isfinite(held)):
-        raise ValueError("a held input of the gain fit is not finite")
-    base = np.array([steps[code - first_code] for code in codes])
-    design = np.column_stack([base, np.ones_like(base)])
-    (gain, offset), _, _, _ = np.linalg.lstsq(design, held, rcond=None)
-    if not gain > 0:
-        raise ValueError(f"the held inputs do not follow the staircase (gain {gain:g})")
-    return float(gain), float(offset), float(np.max(np.abs(held - design @ [gain, offset])))
-
-
 # TDC
 
 @dataclass(frozen=True)
@@ -272,6 +246,10 @@ def lap_body(ramp_s):
     return body + 'echo "lap $&period $&detector_delay"\n.endc\n.end\n'
 
 
+CYCLE_PARAMS = (".param t_clear={2*lap+1n}", ".param t_start={t_clear+1.5n}", ".param settle={lap+1n}",
+                ".param cycle={t_start+4*lap+settle}")
+
+
 @dataclass(frozen=True)
 class Lap:
     period_s: float
@@ -329,7 +307,10 @@ def probe_wave(delays_s, ramp_s, lap):
 def probe_body(delays_s, ramp_s, lap):
     """The tdc_bin deck at the measured lap, with stop placed once a cycle at each of delays_s."""
     body = tdc_body(ramp_s)
-    circuit, control = body[:body.index(".control")], body[body.index(".control"):]
+    circuit = body[:body.index(".control")]
+    for timing in CYCLE_PARAMS:
+        if timing not in circuit:
+            raise RuntimeError(f"the tdc_bin deck no longer sets {timing}, which the probes' timing assumes")
     circuit = substitute(circuit, ".param lap=1.5n", f".param lap={lap.period_s!r}")
     stop = re.search(r"^Vstop stop_in 0 pulse\(.*\)\n", circuit, re.MULTILINE)
     if not stop:
@@ -344,8 +325,6 @@ def probe_body(delays_s, ramp_s, lap):
         lines += [f"meas tran pin_delay trig v(start) val=$&half rise={index} targ v(stop) val=$&half rise={index}",
                   f'echo "probe {index} $&pin_delay"']
     lines += [f"linearize {outputs}", f"wrdata tdc_probe.txt {outputs}", ".endc", ".end"]
-    if "tran $&cycle $&stop_time" not in control:
-        raise RuntimeError("the tdc_bin deck no longer reads its stop sweep as this bench expects")
     return circuit + "\n".join(lines) + "\n"
 
 
@@ -515,32 +494,24 @@ def measure(env, folder, vdd):
 
 
 def measure_droop(env, folder, vdd, nominal):
-    """Parameters at the drooped supply vdd: what a droop moves is measured there, the rest kept.
+    """Parameters at the drooped supply vdd, with the TDC's edges scaled by the drooped ring's own lap.
 
-    The latch and the noise are run again. The staircase keeps its shape, so only its gain and offset are
-    taken from the codes that the loop uses, and a miss over MAX_STAIR_MISS_LSB fails. The TDC's edges
-    keep their spacing as a share of the lap, so they are scaled by the drooped ring's own lap.
+    The latch, staircase and noise are run again. A droop changes the edges' spacing only as a share of
+    the lap, so the nominal sweep's edges are scaled rather than swept again.
     """
     env, folder = at_supply(env, folder, vdd)
     latch = measure_latch(env, folder)
-    codes = gain_codes(latch.point, nominal.first_code, len(nominal.steps_v))
-    held = run_staircase(env, folder, codes)
-    gain, offset, miss = staircase_gain(nominal.steps_v, nominal.first_code, codes, held)
-    steps = gain * nominal.steps_v + offset
-    if miss > MAX_STAIR_MISS_LSB * gain * nominal.lsb_v:
-        raise RuntimeError(f"the drooped staircase misses the nominal one's shape by {miss * 1e6:.2f} uV")
+    first_code, steps = measure_staircase(env, folder, latch.point)
     lap = measure_lap(env, folder, RAMP_TAUS * latch.tau_s)
     scale = lap.period_s / (RING_BINS * nominal.bin_s)
     sigma, _ = size_noise(env, folder)
     parameters = model.Parameters(tau_s=latch.tau_s, t0_s=latch.t0_s, offset_v=latch.offset_v,
-                                  first_code=nominal.first_code, steps_v=steps, noise_v=sigma,
+                                  first_code=first_code, steps_v=steps, noise_v=sigma,
                                   bin_s=lap.period_s / RING_BINS, origin_units=nominal.origin_units,
                                   range_s=lap.range_s, edges_s=nominal.edges_s * scale,
                                   edge_code=nominal.edge_code)
     checks = {"fit_rms_ps": latch.rms_s * 1e12,
-              "held_mismatch_mv": held_mismatch(latch, nominal.first_code, steps) * 1e3,
-              "stair_gain": gain,
-              "stair_miss_uv": miss * 1e6,
+              "held_mismatch_mv": held_mismatch(latch, first_code, steps) * 1e3,
               "lap_scale": scale}
     return parameters, checks
 
