@@ -381,6 +381,18 @@ driving stop moved the decode origin by 0.8 unit, and runs at reltol 1e-4, becau
 tolerance the ring ran about 1% slow (bin 30.20 against 29.80 ps at tt) and the model read a unit
 low (``model`` and ``agree`` benches, attempts in ``signoff/pending``).
 
+Drooped staircase fitted to the nominal shape
+---------------------------------------------
+To save the model bench's second staircase run, we took the nominal staircase's shape at the
+drooped supply and fitted only a gain and an offset to 13 codes that the loop uses, with a bound
+of 0.02 LSB on the worst miss. At tt the fit missed by 0.6 uV and the scaled staircase matched a
+full drooped one within 1.0 uV. At ss_cold it missed by 15 uV at its own codes and by 21 uV
+(0.05 LSB) against a full drooped staircase, and the bench stopped at the bound. Lead-in codes
+before each fitted code changed nothing, so the droop moves the array's shape and not the order of
+the codes. The drooped staircase is run in full again. Only the TDC's edges are taken from the
+nominal sweep, scaled by the drooped ring's own lap, which agrees with a full drooped sweep within
+the sweep's half-bin step (origin -3.095 against -3.036 units at ss_cold).
+
 Synthesis with the kit's adder map
 ----------------------------------
 The flow's default maps adders onto the kit's full adder cells, which builds ripple chains. On the

@@ -496,8 +496,9 @@ def measure(env, folder, vdd):
 def measure_droop(env, folder, vdd, nominal):
     """Parameters at the drooped supply vdd, with the TDC's edges scaled by the drooped ring's own lap.
 
-    The latch, staircase and noise are run again. A droop changes the edges' spacing only as a share of
-    the lap, so the nominal sweep's edges are scaled rather than swept again.
+    The latch, staircase and noise are run again. Under a 50 mV droop the edges keep their spacing as a
+    share of the lap to within the sweep's half-bin step (tt and ss_cold), so the nominal sweep's edges
+    are scaled rather than swept again.
     """
     env, folder = at_supply(env, folder, vdd)
     latch = measure_latch(env, folder)
