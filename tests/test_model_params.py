@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -298,3 +299,123 @@ def test_latch_body_drives_the_phases_straight():
         assert f"Xb{phase} " not in body
     assert ".options reltol=1e-4 klu" in body
     assert "sky130_fd_sc_hd__buf_1" in body
+
+
+# FREE-RUNNING LAP AND PROBES
+
+def test_lap_body_stops_after_the_lap():
+    body = model_params.lap_body(240e-12)
+    assert [line for line in body.splitlines() if line.startswith("tran ")] == ["tran 10p 8.5n 0 10p"]
+    assert "meas tran detector_delay" in body
+    assert 'echo "lap $&period $&detector_delay"' in body
+    assert "alterparam" not in body and "wrdata" not in body
+    assert body.endswith(".endc\n.end\n")
+
+
+def test_read_lap():
+    lap = model_params.read_lap("noise\nlap 5.36319e-10 4.1116e-10\n")
+    assert lap.period_s == pytest.approx(5.36319e-10) and lap.detector_s == pytest.approx(4.1116e-10)
+    assert lap.cycle_s == pytest.approx(7 * 5.36319e-10 + 3.5e-9)
+    assert lap.start_s == pytest.approx(2 * 5.36319e-10 + 2.5e-9)
+    assert lap.range_s == pytest.approx(64 * 5.36319e-10)
+
+
+@pytest.mark.parametrize("text", ["", "lap 5e-10\n", "lap x 4e-10\n", "lap 5e-10 4e-10\nlap 5e-10 4e-10\n",
+                                  "lap -5e-10 4e-10\n", "lap 5e-10 nan\n"])
+def test_garbled_lap_fails(text):
+    with pytest.raises(ValueError):
+        model_params.read_lap(text)
+
+
+LAP = model_params.Lap(period_s=540e-12, detector_s=400e-12)
+
+
+def test_probe_wave_places_each_stop():
+    ramp = 240e-12
+    delays = [1.3e-9, 1.55e-9]
+    points = model_params.probe_wave(delays, ramp, LAP).split()
+    times = [float(value) for value in points[0::2]]
+    assert times == sorted(times)
+    for index, delay in enumerate(delays):
+        rise = times[1 + 4 * index]
+        # start crosses half-way 50 ps into its edge; stop one detector delay after the ramp's middle
+        start_half = index * LAP.cycle_s + LAP.start_s + 50e-12
+        assert rise + ramp / 2 + LAP.detector_s - start_half == pytest.approx(delay)
+        fall = times[3 + 4 * index]
+        assert index * LAP.cycle_s + LAP.start_s + 4 * LAP.period_s < fall < (index + 1) * LAP.cycle_s + 2 * LAP.period_s + 1e-9
+    assert points[1::2] == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}", "0"]
+
+
+def test_probe_wave_rejects_a_stop_outside_the_cycle():
+    with pytest.raises(ValueError):
+        model_params.probe_wave([1.3e-9, 2.5e-9], 240e-12, LAP)
+    with pytest.raises(ValueError):
+        model_params.probe_wave([0.2e-9], 240e-12, LAP)
+
+
+def test_probe_body_runs_one_cycle_a_stop():
+    body = model_params.probe_body([1.3e-9, 1.4e-9, 1.5e-9], 240e-12, LAP)
+    assert ".param lap=5.4e-10" in body
+    assert "Vstop stop_in 0 pwl(" in body and "pulse(0 {vdd} {t_start+stop_first}" not in body
+    assert f"tran {LAP.cycle_s!r} {3 * LAP.cycle_s + 0.05e-9!r}" in body
+    assert body.count("meas tran pin_delay") == 3 and 'echo "probe 3 $&pin_delay"' in body
+    assert "wrdata tdc_probe.txt v(vdd) v(done) v(fine0)" in body
+    assert "Xdetect vdd 0 q qb stop bit tick_detect" in body and "Xbstop" not in body
+
+
+def test_read_probe_delays():
+    text = "probe 1 1.3e-09\nnoise\nprobe 2 1.41e-09\n"
+    assert model_params.read_probe_delays(text, 2) == pytest.approx([1.3e-9, 1.41e-9])
+
+
+@pytest.mark.parametrize("text", ["probe 1 1.3e-09\n", "probe 2 1.3e-09\nprobe 1 1.4e-09\n",
+                                  "probe 1 1.3e-09\nprobe 2 x\n", "probe 1 1.3e-09\nprobe 2 -1e-9\n",
+                                  "probe 1 1.3e-09 7\nprobe 2 1.4e-09\n"])
+def test_garbled_probe_delays_fail(text):
+    with pytest.raises(ValueError):
+        model_params.read_probe_delays(text, 2)
+
+
+# DROOP
+
+def droop_runs(monkeypatch, tmp_path):
+    """measure_droop with its block runs replaced by an ideal latch, array and ring at 1.75 V."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    nominal = model.uniform(lsb_v=LSB, point=130.3, tau_s=TAU, bin_s=BIN, t0_s=T0)
+    nominal = replace(nominal, edges_s=np.arange(40, 60) * BIN + 7e-12, edge_code=39)
+    latch = model_params.Latch(tau_s=1.05 * TAU, t0_s=1.06 * T0, offset_v=0.97 * nominal.offset_v, point=130.3,
+                               lsb_v=0.97 * LSB, rms_s=1e-12, held={130: 0.97 * held(130)})
+    drooped_steps = np.array([0.97 * held(code) for code in range(50, 211)])
+    monkeypatch.setattr(model_params, "measure_latch", lambda env, folder: latch)
+    monkeypatch.setattr(model_params, "measure_staircase", lambda env, folder, point: (50, drooped_steps))
+    monkeypatch.setattr(model_params, "measure_lap",
+                        lambda env, folder, ramp: model_params.Lap(period_s=1.04 * RING_PERIOD, detector_s=4e-10))
+    monkeypatch.setattr(model_params, "size_noise", lambda env, folder: (0.3e-3, 0.5))
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_VDD": "1.8"}
+    return nominal, latch, drooped_steps, lambda: model_params.measure_droop(env, tmp_path, 1.75, nominal)
+
+
+def test_droop_scales_the_nominal_edges(monkeypatch, tmp_path):
+    nominal, latch, drooped_steps, run = droop_runs(monkeypatch, tmp_path)
+    drooped, checks = run()
+    assert drooped.tau_s == latch.tau_s and drooped.t0_s == latch.t0_s and drooped.offset_v == latch.offset_v
+    assert drooped.first_code == 50 and drooped.steps_v == pytest.approx(drooped_steps)
+    assert drooped.bin_s == pytest.approx(1.04 * BIN)
+    assert drooped.edges_s == pytest.approx(1.04 * nominal.edges_s)
+    assert drooped.range_s == pytest.approx(64 * 1.04 * RING_PERIOD)
+    assert drooped.origin_units == nominal.origin_units and drooped.edge_code == nominal.edge_code
+    assert drooped.noise_v == pytest.approx(0.3e-3)
+    assert checks["lap_scale"] == pytest.approx(1.04)
+    assert checks["held_mismatch_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_probe_body_fails_on_changed_cycle_timing(monkeypatch):
+    original = model_params.deck_body
+
+    def changed(name):
+        return original(name).replace(".param settle={lap+1n}", ".param settle={lap+2n}")
+
+    monkeypatch.setattr(model_params, "deck_body", changed)
+    with pytest.raises(RuntimeError):
+        model_params.probe_body([1.3e-9], 240e-12, LAP)
