@@ -62,3 +62,29 @@ def test_deck_runs_the_closed_loop_logic_and_stops_on_the_end_state():
 def test_logic_top_builds_against_the_controller(tmp_path):
     cosim_bench.build_logic(tmp_path)
     assert (tmp_path / "tick_cosim").is_file()
+
+
+def ending(t_end, end_state):
+    return f"t_eq_ns = 150.36\nt_end_ns = {t_end}\nend_state = {end_state}\n"
+
+
+def test_run_stops_on_the_end_state_or_at_the_last_bit():
+    stop = cosim_bench.STOP_NS
+    assert stop == 130 + 80 * 129.5
+    assert cosim_bench.stopped_early(ending(6650.4, 1), stop) is True
+    assert cosim_bench.stopped_early(ending(stop, 0), stop) is False
+
+
+@pytest.mark.parametrize("text", [ending(6650.4, 0), ending(10489.9, 0), ending(10490, 0.5),
+                                  "t_end_ns = 10490\n", "end_state = 1\n"])
+def test_a_run_cut_short_or_unread_fails(text):
+    with pytest.raises(RuntimeError):
+        cosim_bench.stopped_early(text, cosim_bench.STOP_NS)
+
+
+def test_deck_keeps_the_end_stop_through_the_step_windows():
+    deck = cosim_bench.cosim_deck()
+    control = deck[deck.index(".control"):]
+    assert control.count("stop when v(xcore.code7) gt {high} when v(xcore.code_b7) gt {high}") == 3
+    assert f"tran 2n {cosim_bench.STOP_NS:.0f}n" in control
+    assert "{transient}" not in deck

@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from tick import netlist
-from tick.main_bench import BIT_NS, FIRST_RESET_NS, MAIN_DECK, noise_waves, size_noise, write_table
+from tick.main_bench import (BIT_NS, FIRST_RESET_NS, MAIN_DECK, noise_waves, run_figures, size_noise,
+                              transient, write_table)
 from tick.records import read_records
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,18 +14,24 @@ MAX_BITS = 128
 SET_LEN = 4
 FINAL_SETS = 4
 KIND_CAL = 4
+STOP_NS = FIRST_RESET_NS + BIT_NS * (MAX_BITS + 1.5)
+END_LEVEL = 0.9  # of vdd
+END_OF_RUN = [("v(xcore.code7)", "{high}"), ("v(xcore.code_b7)", "{high}")]
 
 # The whole circuit of the main run, with the closed-loop logic and a stop on the top's
 # end-of-run state (code and code_b both 255).
 CONTROL = """
 .control
-stop when v(xcore.code7) > {high} when v(xcore.code_b7) > {high}
-tran 2n {stop}n
+{transient}
 meas tran t_eq_fall when v(xcore.eq)={half} fall=1
+let last = length(time)-1
 let t_eq_ns = t_eq_fall*1e9
-let t_end_ns = time[length(time)-1]*1e9
+let t_end_ns = time[last]*1e9
+let end_state = v(xcore.code7)[last] gt {high} and v(xcore.code_b7)[last] gt {high}
 echo "t_eq_ns = $&t_eq_ns"
 echo "t_end_ns = $&t_end_ns"
+echo "end_state = $&end_state"
+rusage all
 .endc
 .end
 """
@@ -32,9 +39,10 @@ echo "t_end_ns = $&t_end_ns"
 
 def cosim_deck():
     circuit, control, _ = re.split(r"^\.control$|^\.endc$", MAIN_DECK, flags=re.MULTILINE)
-    if 'sim_args=["tick_main"]' not in circuit or "tran " not in control:
+    if 'sim_args=["tick_main"]' not in circuit or "{transient}" not in control:
         raise RuntimeError("the main run's deck no longer has the shape this bench adapts")
-    return circuit.replace('sim_args=["tick_main"]', 'sim_args=["tick_cosim"]') + CONTROL.lstrip("\n")
+    return (circuit.replace('sim_args=["tick_main"]', 'sim_args=["tick_cosim"]')
+            + CONTROL.lstrip("\n").replace("{transient}", transient(STOP_NS, END_OF_RUN)))
 
 
 def ring_stages():
@@ -55,21 +63,17 @@ def build_logic(folder):
         raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
 
 
-def run_deck(folder, deck):
-    """ngspice reports the planned stop as an interrupted simulation; anything else still fails."""
-    try:
-        return netlist.run_ngspice(folder, "cosim", deck), False
-    except RuntimeError as error:
-        if "simulation interrupted" not in str(error).lower():
-            raise
-    text = (Path(folder) / "cosim.log").read_text()
-    if "condition met: stop" not in text:
-        raise RuntimeError("ngspice was interrupted, and not by the end-of-run stop")
-    tail = text.lower().split("simulation interrupted", 1)[1]
-    for line in tail.splitlines():
-        if line.startswith("error") or " failed!" in line:
-            raise RuntimeError(f"ngspice: {line.strip()} after the stop")
-    return text, True
+def stopped_early(text, stop):
+    """True when the run ended on the logic's end-of-run state, False when it ran to stop."""
+    t_end = netlist.measured(text, "t_end_ns")
+    end_state = netlist.measured(text, "end_state")
+    if end_state not in (0.0, 1.0):
+        raise RuntimeError(f"end_state reads {end_state}")
+    if end_state:
+        return True
+    if abs(t_end - stop) > 0.01:
+        raise RuntimeError(f"the transient ended at {t_end:.3f} ns, neither at {stop:.0f} ns nor on the end state")
+    return False
 
 
 def read_issued(path):
@@ -127,10 +131,11 @@ def main():
     for name in ("records.txt", "issued.txt"):
         (folder / name).unlink(missing_ok=True)
 
-    stop = FIRST_RESET_NS + BIT_NS * (MAX_BITS + 1.5)
     body = (cosim_deck().replace("{noise_p}", noise_p).replace("{noise_n}", noise_n)
-            .replace("{stop}", f"{stop:.0f}").replace("{half}", f"{vdd / 2}").replace("{high}", f"{0.9 * vdd}"))
-    text, stopped = run_deck(folder, "closed loop from code 0, whole circuit\n" + netlist.assemble(env, body))
+            .replace("{half}", f"{vdd / 2}").replace("{high}", f"{END_LEVEL * vdd:g}"))
+    deck = "closed loop from code 0, whole circuit\n" + netlist.assemble(env, body)
+    text = netlist.run_ngspice(folder, "cosim", deck, stops=True)
+    stopped = stopped_early(text, STOP_NS)
     t_eq = netlist.measured(text, "t_eq_ns")
     expected = FIRST_RESET_NS + 20.0
     if abs(t_eq - expected) > 2.0:
@@ -146,6 +151,8 @@ def main():
     sets = loop_sets(records)
     final = [record for chunk in sets[-FINAL_SETS:] for record in chunk]
     print(f"noise_sigma_mv = {sigma * 1e3:.4f}")
+    for name, value in run_figures(text).items():
+        print(f"{name} = {value}")
     print(f"bits = {len(issued)}")
     print(f"calibration_bits = {sum(kind == KIND_CAL for _, kind in issued)}")
     print(f"records = {len(records)}")

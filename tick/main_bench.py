@@ -15,6 +15,14 @@ FIRST_RESET_NS = 130.0
 NOISE_SEED = 20261
 NOISE_STEP_V = 0.05
 
+# STEP CONTROL
+# ngspice holds trtol at 1 whenever XSPICE devices are present. The latch's release and the
+# TDC's run need it (trtol 7 there moves t_d by 3 to 4 units), the rest of the bit cycle does
+# not, so the deck pauses the transient at fixed points of every bit cycle and switches.
+TIGHT_WINDOW_NS = (38.0, 58.0)  # from each reset edge; start rises at 40 ns
+TIGHT_TRTOL = 1
+LOOSE_TRTOL = 7
+
 # NOISE SIZING
 NOISE_DECK = """
 * drivers held in the reset phase, codes at mid-span
@@ -70,16 +78,55 @@ XCnp q noise_p sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCnn qb noise_n sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 .control
-tran 2n {stop}n
+{transient}
 meas tran t_eq_fall when v(xcore.eq)={half} fall=1
 meas tran supply_avg avg i(Vdd) from={first}n to={last}n
 let t_eq_ns = t_eq_fall*1e9
 let supply_a = -supply_avg
+let t_end_ns = time[length(time)-1]*1e9
 echo "t_eq_ns = $&t_eq_ns"
 echo "supply_a = $&supply_a"
+echo "t_end_ns = $&t_end_ns"
+rusage all
 .endc
 .end
 """
+
+
+def transient(stop_ns, end=()):
+    """Control lines that run the transient to stop_ns with each bit cycle's window at TIGHT_TRTOL.
+
+    end holds (vector, level) pairs, the level a number or a deck placeholder: the run also
+    stops once every vector is above its level.
+    A resume after the run has finished would start it again, so each one is guarded.
+    """
+    last = "[length(time)-1]"
+    running = f"let running = time{last} lt {stop_ns - 0.001:.3f}n"
+    end_stops = []
+    if end:
+        reached = " and ".join(f"{vector}{last} gt {level}" for vector, level in end)
+        running += f" and not ({reached})"
+        end_stops = ["stop " + " ".join(f"when {vector} gt {level}" for vector, level in end)]
+    opens = FIRST_RESET_NS + TIGHT_WINDOW_NS[0]
+    width = TIGHT_WINDOW_NS[1] - TIGHT_WINDOW_NS[0]
+
+    def stretch(trtol, edge, step):
+        return ["delete all", f"set xtrtol={trtol}", f"let {edge} = window_open + {step:g}n",
+                f"stop when time gt $&{edge}", *end_stops, "resume", running]
+
+    lines = [f"set xtrtol={LOOSE_TRTOL}", f"stop when time gt {opens:g}n", *end_stops, f"tran 2n {stop_ns:.0f}n",
+             f"let window_open = {opens:g}n", running, "while running"]
+    lines += ["  " + line for line in stretch(TIGHT_TRTOL, "window_close", width)]
+    lines += ["  if running"]
+    lines += ["    " + line for line in stretch(LOOSE_TRTOL, "window_open", BIT_NS)]
+    lines += ["  end", "end", "delete all"]
+    return "\n".join(lines)
+
+
+def run_figures(text):
+    """Time points and rejected steps of the transient, from ngspice's rusage report."""
+    return {"time_points": int(netlist.measured(text, "Transient timepoints")),
+            "rejected_points": int(netlist.measured(text, "Rejected timepoints"))}
 
 
 def noise_waves(sigma, coupling, bits, seed=NOISE_SEED):
@@ -118,19 +165,22 @@ def run_main(env, folder, bits):
     netlist.logic_binary(folder)
     (folder / "records.txt").unlink(missing_ok=True)
     stop = FIRST_RESET_NS + BIT_NS * (bits + 1.5)
-    body = (MAIN_DECK.replace("{noise_p}", noise_p).replace("{noise_n}", noise_n)
-            .replace("{stop}", f"{stop:.0f}").replace("{half}", f"{vdd / 2}")
+    body = (MAIN_DECK.replace("{transient}", transient(stop))
+            .replace("{noise_p}", noise_p).replace("{noise_n}", noise_n).replace("{half}", f"{vdd / 2}")
             .replace("{first}", f"{FIRST_RESET_NS:.0f}").replace("{last}", f"{FIRST_RESET_NS + BIT_NS * bits:.0f}"))
-    text = netlist.run_ngspice(folder, "main", "whole circuit, stepped code\n" + netlist.assemble(env, body))
+    text = netlist.run_ngspice(folder, "main", "whole circuit, stepped code\n" + netlist.assemble(env, body), stops=True)
     t_eq = netlist.measured(text, "t_eq_ns")
     expected = FIRST_RESET_NS + 20.0
     if abs(t_eq - expected) > 2.0:
         raise RuntimeError(f"first eq fall at {t_eq:.2f} ns, the noise timing assumes {expected:.0f} ns")
+    t_end = netlist.measured(text, "t_end_ns")
+    if abs(t_end - stop) > 0.01:
+        raise RuntimeError(f"the transient ended at {t_end:.3f} ns, not at {stop:.0f} ns")
     supply = netlist.measured(text, "supply_a")
     records = read_records(folder / "records.txt")
     if len(records) < bits:
         raise RuntimeError(f"{len(records)} records for {bits} bits")
-    return records[:bits], supply * vdd, sigma, coupling
+    return records[:bits], supply * vdd, sigma, coupling, run_figures(text)
 
 
 def write_table(path, records):
@@ -143,9 +193,11 @@ def main():
     env = netlist.environment()
     folder = Path(env["SIGNOFF_DIR"])
     bits = int(os.environ.get("TICK_MAIN_BITS", "96"))
-    records, power_w, sigma, coupling = run_main(env, folder, bits)
+    records, power_w, sigma, coupling, effort = run_main(env, folder, bits)
     write_table(folder / "bits.txt", records)
     print(f"noise_sigma_mv = {sigma * 1e3:.4f}")
+    for name, value in effort.items():
+        print(f"{name} = {value}")
     print(f"records = {len(records)}")
     print(f"timeouts = {sum(r.timeout for r in records)}")
     print(f"kept = {sum(r.keep for r in records)}")

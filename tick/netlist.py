@@ -54,8 +54,13 @@ def assemble(env, body, core=True):
     return "\n".join([header, netlist, extra] + parts[1:])
 
 
-def run_ngspice(folder, name, deck, timeout=3600):
-    """Run one deck in the run folder; a non-zero exit or an ngspice error is a failure."""
+def run_ngspice(folder, name, deck, timeout=3600, stops=False):
+    """Run one deck in the run folder; a non-zero exit or an ngspice error is a failure.
+
+    With stops, the deck may pause its transient on its own stop conditions and resume it.
+    Each interruption must then follow a met condition, and a resume that would start the
+    run afresh or an aborted run is still a failure.
+    """
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
@@ -67,11 +72,24 @@ def run_ngspice(folder, name, deck, timeout=3600):
     text = log.read_text()
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited {result.returncode} on {path}; see {log}")
+    check_log(text, log, stops)
+    return text
+
+
+def check_log(text, log, stops=False):
+    met = 0
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered or " failed!" in lowered:
+        if lowered.startswith("error") or " failed!" in lowered:
             raise RuntimeError(f"ngspice: {line.strip()} in {log}")
-    return text
+        if stops and "condition met: stop" in lowered:
+            met += 1
+        elif "simulation interrupted" in lowered:
+            if not stops or met == 0:
+                raise RuntimeError(f"ngspice: {line.strip()} in {log}")
+            met -= 1
+        elif stops and ("run starting" in lowered or "aborted" in lowered):
+            raise RuntimeError(f"ngspice: {line.strip()} in {log}")
 
 
 def measured(text, name):
