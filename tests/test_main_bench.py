@@ -124,7 +124,9 @@ def run_control(text, end_at=None):
 def test_window_is_tight_around_every_start_edge_and_loose_elsewhere():
     stop = FIRST_RESET_NS + BIT_NS * 97.5
     segments = run_control(main_bench.transient(stop))
-    assert segments[:3] == [(7, 0.0, 168.0), (1, 168.0, 188.0), (7, 188.0, 248.0)]
+    loose = main_bench.LOOSE_TRTOL
+    assert loose > 1
+    assert segments[:3] == [(loose, 0.0, 168.0), (1, 168.0, 188.0), (loose, 188.0, 248.0)]
     tight = [(start, end) for trtol, start, end in segments if trtol == 1]
     assert len(tight) == 98
     assert all((start - FIRST_RESET_NS) % BIT_NS == pytest.approx(38.0) for start, _ in tight)
@@ -135,7 +137,7 @@ def test_window_is_tight_around_every_start_edge_and_loose_elsewhere():
 
 def test_run_ends_on_the_end_condition_without_a_further_resume():
     text = main_bench.transient(10490, [("v(a)", 1.62), ("v(b)", 1.62)])
-    assert run_control(text, end_at=5000.5)[-1] == (7, 4988.0, 5000.5)
+    assert run_control(text, end_at=5000.5)[-1] == (main_bench.LOOSE_TRTOL, 4988.0, 5000.5)
     assert run_control(text, end_at=4970.0)[-1] == (1, 4968.0, 4970.0)
     assert run_control(text)[-1][2] == 10490
 

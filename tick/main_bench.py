@@ -16,12 +16,13 @@ NOISE_SEED = 20261
 NOISE_STEP_V = 0.05
 
 # STEP CONTROL
-# ngspice holds trtol at 1 whenever XSPICE devices are present. The latch's release and the
-# TDC's run need it (trtol 7 there moves t_d by 3 to 4 units), the rest of the bit cycle does
-# not, so the deck pauses the transient at fixed points of every bit cycle and switches.
+# ngspice holds trtol at 1 whenever XSPICE devices are present. Only the latch's release and the
+# TDC's run need it (trtol 7 there moves t_d by 3 to 4 units), so the deck pauses the transient at
+# fixed points of every bit cycle and switches. The reset and inject phases end in settled charge,
+# which a looser truncation limit does not move, so they run at an unusually high trtol.
 TIGHT_WINDOW_NS = (38.0, 58.0)  # from each reset edge; start rises at 40 ns
 TIGHT_TRTOL = 1
-LOOSE_TRTOL = 7
+LOOSE_TRTOL = 20
 
 # NOISE SIZING
 NOISE_DECK = """
