@@ -126,8 +126,10 @@ def test_window_is_tight_around_every_start_edge_and_loose_elsewhere():
     segments = run_control(main_bench.transient(stop))
     loose = main_bench.LOOSE_TRTOL
     assert loose > 1
-    assert segments[:3] == [(loose, 0.0, 168.0), (1, 168.0, 188.0), (loose, 188.0, 248.0)]
-    tight = [(start, end) for trtol, start, end in segments if trtol == 1]
+    tight_trtol = main_bench.TIGHT_TRTOL
+    assert tight_trtol < loose
+    assert segments[:3] == [(loose, 0.0, 168.0), (tight_trtol, 168.0, 188.0), (loose, 188.0, 248.0)]
+    tight = [(start, end) for trtol, start, end in segments if trtol == tight_trtol]
     assert len(tight) == 98
     assert all((start - FIRST_RESET_NS) % BIT_NS == pytest.approx(38.0) for start, _ in tight)
     assert all(end - start == pytest.approx(20.0) for start, end in tight[:-1])
@@ -138,7 +140,7 @@ def test_window_is_tight_around_every_start_edge_and_loose_elsewhere():
 def test_run_ends_on_the_end_condition_without_a_further_resume():
     text = main_bench.transient(10490, [("v(a)", 1.62), ("v(b)", 1.62)])
     assert run_control(text, end_at=5000.5)[-1] == (main_bench.LOOSE_TRTOL, 4988.0, 5000.5)
-    assert run_control(text, end_at=4970.0)[-1] == (1, 4968.0, 4970.0)
+    assert run_control(text, end_at=4970.0)[-1] == (main_bench.TIGHT_TRTOL, 4968.0, 4970.0)
     assert run_control(text)[-1][2] == 10490
 
 
@@ -185,3 +187,8 @@ def test_planned_stops_pass_and_anything_else_fails():
     for tail in ("Note: run starting\n", "tran simulation(s) aborted\n", "Error: no such vector\n"):
         with pytest.raises(RuntimeError):
             netlist.check_log(PAUSED + tail, "main.log", stops=True)
+
+
+def test_run_ends_just_after_the_last_record():
+    assert main_bench.run_end_ns(96) == pytest.approx(7852.0)
+    assert main_bench.run_end_ns(12) == pytest.approx(1132.0)

@@ -12,16 +12,19 @@ BIT_NS = 80.0
 # Clock edges fall at 10 + 20 k ns. rst_n is held for four edges and the logic's own
 # synchroniser adds two, so the first reset phase opens at the edge at 130 ns.
 FIRST_RESET_NS = 130.0
+# A bit's record is written at the start edge of the next bit cycle, 120 ns after its reset edge.
+RECORD_NS = 120.0
 NOISE_SEED = 20261
 NOISE_STEP_V = 0.05
 
 # STEP CONTROL
 # ngspice holds trtol at 1 whenever XSPICE devices are present. Only the latch's release and the
-# TDC's run need it (trtol 7 there moves t_d by 3 to 4 units), so the deck pauses the transient at
-# fixed points of every bit cycle and switches. The reset and inject phases end in settled charge,
-# which a looser truncation limit does not move, so they run at an unusually high trtol.
+# TDC's run need a tight limit (trtol 7 there moves t_d by 3 to 4 units, 2 moves a few t_d by one),
+# so the deck pauses the transient at fixed points of every bit cycle and switches. The reset and
+# inject phases end in settled charge, which a looser limit does not move, so they run at an
+# unusually high trtol.
 TIGHT_WINDOW_NS = (38.0, 58.0)  # from each reset edge; start rises at 40 ns
-TIGHT_TRTOL = 1
+TIGHT_TRTOL = 2
 LOOSE_TRTOL = 20
 
 # NOISE SIZING
@@ -124,6 +127,11 @@ def transient(stop_ns, end=()):
     return "\n".join(lines)
 
 
+def run_end_ns(bits):
+    """End of the transient, 2 ns after the last bit's record is written."""
+    return FIRST_RESET_NS + BIT_NS * (bits - 1) + RECORD_NS + 2.0
+
+
 def run_figures(text):
     """Time points and rejected steps of the transient, from ngspice's rusage report."""
     return {"time_points": int(netlist.measured(text, "Transient timepoints")),
@@ -165,7 +173,7 @@ def run_main(env, folder, bits):
     noise_p, noise_n, _ = noise_waves(sigma, coupling, bits)
     netlist.logic_binary(folder)
     (folder / "records.txt").unlink(missing_ok=True)
-    stop = FIRST_RESET_NS + BIT_NS * (bits + 1.5)
+    stop = run_end_ns(bits)
     body = (MAIN_DECK.replace("{transient}", transient(stop))
             .replace("{noise_p}", noise_p).replace("{noise_n}", noise_n).replace("{half}", f"{vdd / 2}")
             .replace("{first}", f"{FIRST_RESET_NS:.0f}").replace("{last}", f"{FIRST_RESET_NS + BIT_NS * bits:.0f}"))
