@@ -169,6 +169,123 @@ Each change and the time it gave is in the README's budget table. The run remain
 budget, because each clock edge still costs about 25 steps and the TDC's kit flops are half of the
 1100 transistors.
 
+Whole-circuit runs held at trtol 1
+----------------------------------
+A bit cycle of the closed loop (``cosim``) was recorded at about 13 CPU s against 7.1 s for one of
+``main``. With ``rusage all`` after ``tran`` and both run side by side at tt, the two take the same
+effort: 715 time points and 2,700 Newton iterations a bit cycle in ``main`` (96 bit cycles) and 721
+and 2,720 in ``cosim`` (82 bit cycles), spread over the bit cycle alike, and perf puts Icarus and
+d_cosim under 0.1% of either run over 20 bit cycles. Yet the CPU time of a closed-loop bit cycle
+was 31% above that of ``main`` in one side-by-side pair (8.7 against 6.6 s) and 6% below it in the
+next (7.6 against 8.1 s). The 13 s came from a loaded machine, not from the loop.
+
+The effort itself is set by ngspice holding trtol at 1 whenever XSPICE devices are present. A quiet
+clock edge costs about 22 accepted time points and a bit cycle about 530, and 40% of them fall in
+the 3 ns after start rises, where the latch resolves and the TDC runs at about 9 ps a step. Both
+benches now pause the transient 38 and 58 ns into every bit cycle (start rises at 40 ns), run that
+window at trtol 2 and the rest at trtol 20, and end ``main`` 2 ns after its last record. A
+``resume`` after the run has finished starts it again, so each one is guarded, and the end of the
+run is checked against its stop time or the closed loop's end state.
+
+The attempts, all ``main`` with 96 bit cycles at tt, against trtol 1 throughout:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Step control
+     - Time points
+     - Iterations
+     - t_d of the 96 bits
+   * - trtol 1 throughout (before)
+     - 69,714
+     - 262,911
+     - reference
+   * - trtol 2 throughout
+     - 54,642
+     - 220,015
+     - 8 one unit lower
+   * - trtol 3 throughout
+     - 47,060
+     - 191,616
+     - 33 one unit lower, td_rise 13 against 14
+   * - 7 outside the window, 1 inside
+     - 54,057
+     - 214,850
+     - identical
+   * - 7 outside, 2 inside
+     - 47,676
+     - 197,162
+     - 8 one unit lower
+   * - 20 outside, 1 inside
+     - 49,266
+     - 197,212
+     - identical, power 200.96 against 199.92 uW
+   * - 20 outside, 2 inside
+     - 43,089
+     - 180,288
+     - 8 one unit lower, power 200.95 uW
+   * - 20 outside, 2 inside, run ending after the last record (kept)
+     - 42,880
+     - 179,469
+     - the same 8 one unit lower
+
+Over 8 bit cycles, Gear integration took 40% more time points, a 10 ns step ceiling 2% fewer, and
+trtol 50 outside the window 5% fewer than 20. In every run above the bits, the metastable code
+(133), td_rise (14) and bits_differ (1) were unchanged except where the table says otherwise. The
+moved t_d are all one unit shorter, a mean shift of 0.08 units, well inside the 1.5% bin error that
+the default relative tolerance already carries.
+
+At ss_cold the same window at trtol 1 gave td_rise 10 in 10.3 CPU min, over the 10 min budget, and
+at trtol 2 it gives 9 (22 t_d one unit lower). Against the CI run of 49df0e9, td_rise now reads 9
+against 8 at ss_hot and 8 against 9 at ff_cold. In ``cosim`` at tt the loop visits the same codes
+and td_rise reads 10.69 against 10.88. One sample there moved by two units (67 to 65). It lies
+about 12 units above its neighbours at the same code, so its dVi is some 1,000 times smaller than
+theirs, below the solver's own 1 uV voltage tolerance, and it moves with any change of step.
+
+The runs with the kept step control, one ``signoff sim`` each, two at a time on the shared machine,
+CPU user time of the whole command:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ``main`` CPU, 96 bit cycles (budget 10 min)
+     - 7.0 min
+     - 8.2 min
+     - 7.7 min
+     - 8.2 min
+   * - ``main`` time points
+     - 42,880
+     - 46,636
+     - 42,723
+     - 42,346
+   * - td_rise, bits_differ
+     - 14, 1
+     - 9, 1
+     - 9, 1
+     - 8, 1
+   * - ``cosim`` CPU, 82 bit cycles (budget 14 min)
+     - 6.5 min
+     - 6.9 min
+     - 6.2 min
+     - 6.8 min
+   * - ``cosim`` time points
+     - 36,617
+     - 40,926
+     - 36,533
+     - 36,355
+   * - loop_td_rise
+     - 10.69
+     - 12.31
+     - 10.31
+     - 8.62
+
 TDC kit flops too slow with real capacitance
 --------------------------------------------
 The kit's standard-cell SPICE carries no junction areas, and the TDC's tap buffers and counters were
@@ -408,3 +525,7 @@ ngspice and d_cosim traps
 - ngspice lowercases ``.model`` strings, so d_cosim cannot load a vvp file whose path has capitals.
   The benches copy the compiled logic into the run folder and name it relatively.
 - Icarus through d_cosim passes one 32-bit word a port, so the logic's input vector limits N to 17.
+- ``resume`` after a transient has finished starts the run again ("Note: run starting"), and a
+  ``stop when`` condition stays armed until ``delete``. A deck that pauses its run deletes its stops
+  before each resume and resumes only while the last time point is short of the stop time.
+- ``set xtrtol`` takes effect at the next ``tran`` or ``resume``.

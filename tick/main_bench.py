@@ -100,9 +100,9 @@ rusage all
 def transient(stop_ns, end=()):
     """Control lines that run the transient to stop_ns with each bit cycle's window at TIGHT_TRTOL.
 
-    end holds (vector, level) pairs, the level a number or a deck placeholder: the run also
-    stops once every vector is above its level.
-    A resume after the run has finished would start it again, so each one is guarded.
+    end holds (vector, level) pairs, the level a number or a deck placeholder, and the run also
+    stops once every vector is above its level. A resume after the run has finished would start
+    it again, so each one is guarded.
     """
     last = "[length(time)-1]"
     running = f"let running = time{last} lt {stop_ns - 0.001:.3f}n"
