@@ -189,6 +189,12 @@ def test_planned_stops_pass_and_anything_else_fails():
             netlist.check_log(PAUSED + tail, "main.log", stops=True)
 
 
+def test_aborted_analysis_fails_without_stops_too():
+    netlist.check_log("Note: simulation executed\n", "run.log")
+    with pytest.raises(RuntimeError, match="aborted"):
+        netlist.check_log("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n", "run.log")
+
+
 def test_run_ends_just_after_the_last_record():
     assert main_bench.run_end_ns(96) == pytest.approx(7852.0)
     assert main_bench.run_end_ns(12) == pytest.approx(1132.0)

@@ -59,7 +59,7 @@ def run_ngspice(folder, name, deck, timeout=3600, stops=False):
 
     With stops, the deck may pause its transient on its own stop conditions and resume it.
     Each interruption must then follow a met condition, and a resume that would start the
-    run afresh or an aborted run is still a failure.
+    run afresh is still a failure. An aborted analysis fails in either mode.
     """
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -88,7 +88,7 @@ def check_log(text, log, stops=False):
             if not stops or met == 0:
                 raise RuntimeError(f"ngspice: {line.strip()} in {log}")
             met -= 1
-        elif stops and ("run starting" in lowered or "aborted" in lowered):
+        elif "aborted" in lowered or (stops and "run starting" in lowered):
             raise RuntimeError(f"ngspice: {line.strip()} in {log}")
 
 
