@@ -2,7 +2,8 @@ metastable point by bisection on the injection code
 .include cells/tick_core.spice
 * sub-mV input steps: tighter than the default tolerance
 .options reltol=1e-4
-.param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
+.option klu
+.csparam supply={vdd}
 
 * SUPPLY AND PHASE DRIVERS
 Vdd vdd 0 {vdd}
@@ -16,14 +17,14 @@ Xbinj inj_in 0 0 vdd vdd inj sky130_fd_sc_hd__buf_2
 Xbstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 
 * CODE DRIVERS
-Vc7 c7_in 0 {c7*vdd}
-Vc6 c6_in 0 {c6*vdd}
-Vc5 c5_in 0 {c5*vdd}
-Vc4 c4_in 0 {c4*vdd}
-Vc3 c3_in 0 {c3*vdd}
-Vc2 c2_in 0 {c2*vdd}
-Vc1 c1_in 0 {c1*vdd}
-Vc0 c0_in 0 {c0*vdd}
+Vc7 c7_in 0 0
+Vc6 c6_in 0 0
+Vc5 c5_in 0 0
+Vc4 c4_in 0 0
+Vc3 c3_in 0 0
+Vc2 c2_in 0 0
+Vc1 c1_in 0 0
+Vc0 c0_in 0 0
 Xbc7 c7_in 0 0 vdd vdd code7 sky130_fd_sc_hd__buf_1
 Xbc6 c6_in 0 0 vdd vdd code6 sky130_fd_sc_hd__buf_1
 Xbc5 c5_in 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
@@ -80,15 +81,15 @@ repeat 10
   let rest = rest - 4*b2
   let b1 = floor(rest/2)
   let b0 = rest - 2*b1
-  alterparam c7 = $&b7
-  alterparam c6 = $&b6
-  alterparam c5 = $&b5
-  alterparam c4 = $&b4
-  alterparam c3 = $&b3
-  alterparam c2 = $&b2
-  alterparam c1 = $&b1
-  alterparam c0 = $&b0
-  reset
+  * alter needs no reload of the circuit, which alterparam would cost every run
+  alter vc7 = $&b7*supply
+  alter vc6 = $&b6*supply
+  alter vc5 = $&b5*supply
+  alter vc4 = $&b4*supply
+  alter vc3 = $&b3*supply
+  alter vc2 = $&b2*supply
+  alter vc1 = $&b1*supply
+  alter vc0 = $&b0*supply
   tran 10p 28n 0 50p
   let vd = v(q) - v(qb)
   meas tran vd_hold find vd at=21.9n

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from tick.records import TD_TOP, read_records
@@ -19,7 +20,9 @@ def project_copy(folder):
 def test_cut_stop_path_gives_timeouts(tmp_path):
     copy = project_copy(tmp_path)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
-    subprocess.run(["make", "rtl", "layout"], cwd=copy, check=True, capture_output=True)
+    subprocess.run(["make", "rtl"], cwd=copy, check=True, capture_output=True)
+    # the layout script runs under this interpreter, because make layout would build a second venv in the copy
+    subprocess.run([sys.executable, "layout/core.py"], cwd=copy, check=True, capture_output=True)
     environment = dict(os.environ, TICK_MAIN_BITS=str(BITS))
     result = subprocess.run(["signoff", "sim", "signoff/tick.toml", "main", "--corner", "tt"], cwd=copy,
                             env=environment, capture_output=True, text=True, timeout=1800)
