@@ -4,6 +4,7 @@ injection staircase over all 256 codes with the latch held collapsed
 .include cells/tick_divider.spice
 .include cells/tick_detect.spice
 .param period=40n
+.option klu
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -3,7 +3,8 @@ injection steps at the major carries with the latch held collapsed
 .include build/extracted/tick_inject.spice
 .include cells/tick_divider.spice
 .include cells/tick_detect.spice
-.param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
+.option klu
+.csparam supply={vdd}
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -21,22 +22,22 @@ Xbstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
 
 * CODE
 * Each line, ~code included, has its own level and a 5 kohm series resistor in place of a kit gate.
-Vc7 code7_in 0 {c7*vdd}
-Vc6 code6_in 0 {c6*vdd}
-Vc5 code5_in 0 {c5*vdd}
-Vc4 code4_in 0 {c4*vdd}
-Vc3 code3_in 0 {c3*vdd}
-Vc2 code2_in 0 {c2*vdd}
-Vc1 code1_in 0 {c1*vdd}
-Vc0 code0_in 0 {c0*vdd}
-Vcb7 code_b7_in 0 {(1-c7)*vdd}
-Vcb6 code_b6_in 0 {(1-c6)*vdd}
-Vcb5 code_b5_in 0 {(1-c5)*vdd}
-Vcb4 code_b4_in 0 {(1-c4)*vdd}
-Vcb3 code_b3_in 0 {(1-c3)*vdd}
-Vcb2 code_b2_in 0 {(1-c2)*vdd}
-Vcb1 code_b1_in 0 {(1-c1)*vdd}
-Vcb0 code_b0_in 0 {(1-c0)*vdd}
+Vc7 code7_in 0 0
+Vc6 code6_in 0 0
+Vc5 code5_in 0 0
+Vc4 code4_in 0 0
+Vc3 code3_in 0 0
+Vc2 code2_in 0 0
+Vc1 code1_in 0 0
+Vc0 code0_in 0 0
+Vcb7 code_b7_in 0 {vdd}
+Vcb6 code_b6_in 0 {vdd}
+Vcb5 code_b5_in 0 {vdd}
+Vcb4 code_b4_in 0 {vdd}
+Vcb3 code_b3_in 0 {vdd}
+Vcb2 code_b2_in 0 {vdd}
+Vcb1 code_b1_in 0 {vdd}
+Vcb0 code_b0_in 0 {vdd}
 XRc7 code7_in code7 0 sky130_fd_pr__res_high_po w=0.35 l=4
 XRc6 code6_in code6 0 sky130_fd_pr__res_high_po w=0.35 l=4
 XRc5 code5_in code5 0 sky130_fd_pr__res_high_po w=0.35 l=4
@@ -84,15 +85,23 @@ foreach code 0 255 31 32 63 64 127 128 191 192
   let rest = rest - 4*b2
   let b1 = floor(rest/2)
   let b0 = rest - 2*b1
-  alterparam c7 = $&b7
-  alterparam c6 = $&b6
-  alterparam c5 = $&b5
-  alterparam c4 = $&b4
-  alterparam c3 = $&b3
-  alterparam c2 = $&b2
-  alterparam c1 = $&b1
-  alterparam c0 = $&b0
-  reset
+  * alter needs no reload of the circuit, which alterparam would cost every code
+  alter vc7 = $&b7*supply
+  alter vcb7 = (1 - $&b7)*supply
+  alter vc6 = $&b6*supply
+  alter vcb6 = (1 - $&b6)*supply
+  alter vc5 = $&b5*supply
+  alter vcb5 = (1 - $&b5)*supply
+  alter vc4 = $&b4*supply
+  alter vcb4 = (1 - $&b4)*supply
+  alter vc3 = $&b3*supply
+  alter vcb3 = (1 - $&b3)*supply
+  alter vc2 = $&b2*supply
+  alter vcb2 = (1 - $&b2)*supply
+  alter vc1 = $&b1*supply
+  alter vcb1 = (1 - $&b1)*supply
+  alter vc0 = $&b0*supply
+  alter vcb0 = (1 - $&b0)*supply
 
   * Vd is taken 9.5 ns after inj, where start would rise, with the 0.5 ns step of the staircase
   tran 0.5n 22n 0 0.5n
