@@ -71,7 +71,9 @@ let step = 0
 
 * BISECTION, THEN FIT POINTS
 * the two ends and eight halvings find the balance code with coarse steps, since only the bit counts;
-* then t_d is timed with 5 ps steps 2 and 24 codes beyond the two codes that bracket it
+* then t_d is timed with 10 ps steps 2 and 24 codes beyond the two codes that bracket it
+* The fit points take the trapezoidal rule, which holds tau to 0.02 ps at 10 ps steps where gear
+* needs 5 ps steps (gear at 10 ps reads tau 0.3% low).
 repeat 14
   if step = 0
     let code = 0
@@ -141,7 +143,8 @@ repeat 14
       end
     end
   else
-    tran 5p 27n 0 5p
+    option method=trap
+    tran 10p 27n 0 10p
     let vd = v(q) - v(qb)
     let cm = 0.5*(v(q) + v(qb))
     let td = -1
