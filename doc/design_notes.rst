@@ -459,9 +459,83 @@ global placement took 46 s of CPU on two threads and 21 s on one, the clock tree
 global routing 46 and 37 s, and the detailed router 310 and 364 s, so the router alone runs on
 two threads.
 
+Block benches over their CPU time
+---------------------------------
+latch_tau, meta and inject_carry changed their code with ``alterparam`` and ``reset``, and every
+reset reloads the whole circuit with the kit's models, about 1 s a run. They now set the code
+sources with ``alter`` and keep the circuit loaded, which gives the same figures to every printed
+digit, the mismatch samples of meta and inject_carry included. latch_tau's four fit points ran
+30 ns at a 5 ps gear step ceiling, 6026 time points each, although only the regeneration after
+22 ns needs fine steps, because ngspice holds one ceiling for a whole run. They now end at 27 ns,
+2.3 ns after the latest stop at ss_cold, and take the trapezoidal rule at 10 ps. Every deck above
+and inject solve with KLU.
+
+We met these on the way:
+
+- Gear at 10 ps for the fit points read tau 80.384 ps at tt against 80.664 ps at 5 ps and
+  80.729 ps at 2.5 ps. The trapezoidal rule at 10 ps reads 80.664 ps, 128.854 ps at ss_cold
+  (gear at 5 ps 128.839, at 2.5 ps 128.903) and 51.432 ps at ff_cold (gear at 5 ps 51.451).
+- A 1 ns step ceiling in ``inject`` cut the time points by 19% over the first 40 codes, but moved
+  Vd by up to 8.6 uV and doubled the tap error, and 2 ns moved Vd by 61 uV. The staircase keeps
+  its 0.5 ns.
+- The TDC sweep with the trapezoidal rule at the default tolerance took about 60% of gear's CPU,
+  but its decoded code stepped back one unit four times (monotonic error 1) and the decode origin
+  moved from -4.61 to -6.31 units at tt, so that rule needs reltol 1e-4 here as well.
+- ``tdc_bin`` runs at the default tolerance, where the ring runs slow. At tt the bin reads
+  30.232 ps, against 29.799 ps at reltol 1e-4, 29.587 ps at 1e-5 and 29.697 ps with the
+  trapezoidal rule at 1e-4. At 1e-4 the sweep keeps a monotonic error of 0 and gives a decode
+  origin of -4.11 units (-4.10 trapezoidal), but takes 2.7 (gear) or 1.8 (trapezoidal) times the
+  time points, so the bench is unchanged.
+- A deck run by hand outside signoff misses its start-up file, which sets ngbehavior=hsa. One
+  latch_tau fit point at ss_cold then read t_d 11 ps long. ``SPICE_USERINIT_DIR`` pointed at a copy
+  of the run's ``spice/.spiceinit`` gives signoff's figures.
+
+The CPU (user) figures are from ``signoff sim`` runs on one thread, two at a time on a shared
+machine, where one run's CPU moves by up to a third. The probe rows ran the run's own deck with
+``rusage``, both variants side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench and corner
+     - Before
+     - After
+     - Figures
+   * - ``latch_tau`` at tt, probe deck with ``rusage``
+     - 67.1 s, 29362 points (``alter`` only)
+     - 49.8 s, 18566 points
+     - tau 80.664 ps both
+   * - ``latch_tau`` at ss_cold
+     - 77.5 s
+     - 50.7 s
+     - tau 128.839 to 128.854 ps
+   * - ``latch_tau`` of ``signoff/tick_latch.toml`` at tt
+     - 74.6 s
+     - 56.5 s
+     - tau 80.632 to 80.635 ps
+   * - ``meta`` at tt with its 30 samples
+     - 616 s
+     - 540 s
+     - identical, worst margin 37.465 mV
+   * - ``inject`` at ff_cold and at 105 C, 1.62 V
+     - 218 s
+     - 180 s
+     - identical, LSB 0.30796 mV at 105 C
+   * - ``inject`` of ``signoff/tick_inject.toml`` at tt, probe deck with ``rusage``
+     - 113.2 s
+     - 98.8 s
+     - identical
+   * - ``inject_carry`` at tt with its 30 samples
+     - 168 s
+     - 113 s
+     - identical
+
 ngspice and d_cosim traps
 -------------------------
 - ``>`` in a ``.control`` expression is a redirection. Comparisons use ``gt`` and ``lt``.
 - ngspice lowercases ``.model`` strings, so d_cosim cannot load a vvp file whose path has capitals.
   The benches copy the compiled logic into the run folder and name it relatively.
 - Icarus through d_cosim passes one 32-bit word a port, so the logic's input vector limits N to 17.
+- ``reset`` after ``alterparam`` reloads the whole circuit with the kit's models. A source's value
+  changes with ``alter`` and needs no reload.
