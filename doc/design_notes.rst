@@ -514,6 +514,10 @@ machine, where one run's CPU moves by up to a third. The probe rows ran the run'
      - 74.6 s
      - 56.5 s
      - tau 80.632 to 80.635 ps
+   * - ``latch_tau`` of ``signoff/tick_latch.toml`` at ss_cold
+     - 73.3 s
+     - 46.0 s
+     - tau 128.924 to 128.916 ps
    * - ``meta`` at tt with its 30 samples
      - 616 s
      - 540 s
