@@ -322,7 +322,7 @@ seeded noise source sized from the latch's .noise and are estimates.
 
 .. include:: datasheet_rows.rst
 
-tau and the TDC bin in the whole circuit (CI run of commit 49df0e9), and their ratio, which sets the t_d rise:
+tau and the TDC bin in the whole circuit (CI run of commit 33fe120), and their ratio, which sets the t_d rise:
 
 .. list-table::
    :header-rows: 1
@@ -334,9 +334,9 @@ tau and the TDC bin in the whole circuit (CI run of commit 49df0e9), and their r
      - ff_cold
    * - tau, ps (latch_tau)
      - 80.7
-     - 128.8
+     - 128.9
      - 126.5
-     - 51.5
+     - 51.4
    * - TDC bin, ps (tdc_bin)
      - 30.2
      - 41.7
@@ -351,8 +351,8 @@ tau and the TDC bin in the whole circuit (CI run of commit 49df0e9), and their r
 Power, energy and rate
 ----------------------
 
-The whole circuit draws 200 uW from the supply at tt in the 96-bit main run
-(152, 150, 266 uW at ss_cold, ss_hot and ff_cold), against the specification's 500 uW at tt. tick_ctrl runs
+The whole circuit draws 201 uW from the supply at tt in the 96-bit main run
+(152, 151, 266 uW at ss_cold, ss_hot and ff_cold), against the specification's 500 uW at tt. tick_ctrl runs
 in d_cosim and draws nothing there. Its own power is not yet taken from the design's activity (see
 What is not met).
 
@@ -364,31 +364,31 @@ What is not met).
      - ss_cold
      - ss_hot
      - ff_cold
-   * - Supply power, uW (whole circuit, main run, CI run of commit 49df0e9)
-     - 200
+   * - Supply power, uW (whole circuit, main run, CI run of commit 33fe120)
+     - 201
      - 152
-     - 150
+     - 151
      - 266
    * - Energy a raw bit, pJ (power over 12.5 Mb/s)
-     - 16.0
+     - 16.1
      - 12.1
-     - 12.0
+     - 12.1
      - 21.3
-   * - Kept fraction (model, signoff sim, see Kept bits)
-     - 0.691
-     - 0.665
-     - 0.614
-     - 0.510
+   * - Kept fraction (model, CI run of commit 33fe120, see Kept bits)
+     - 0.693
+     - 0.647
+     - 0.615
+     - 0.496
    * - Graded rate, Mb/s (12.5 Mb/s times the kept fraction)
-     - 8.6
-     - 8.3
+     - 8.7
+     - 8.1
      - 7.7
-     - 6.4
+     - 6.2
    * - Energy a kept bit, pJ
-     - 23.1
-     - 18.3
+     - 23.2
+     - 18.7
      - 19.6
-     - 41.8
+     - 43.0
 
 Kept bits
 ---------
@@ -402,25 +402,27 @@ at alpha 0.01. The kept fraction counts every bit cycle, calibration and settlin
 .. list-table::
    :header-rows: 1
 
-   * - Model bench (signoff sim)
+   * - Model bench (CI run of commit 33fe120)
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
    * - Kept fraction (at least 0.25)
-     - 0.691
-     - 0.665
-     - 0.614
-     - 0.510
+     - 0.693
+     - 0.647
+     - 0.615
+     - 0.496
    * - Least NIST proportion (at least 0.96)
      - 0.98
-     - 0.97
-     - 0.97
-     - 0.99
+     - 0.95
+     - 0.96
+     - 0.98
 
-The runs at tt and ss_cold are of the tree before the TDC's output buffers, and those at ss_hot and
-ff_cold of the tree before both the buffers and the loop's pipelined sums, which leave the loop's
-behaviour unchanged bit for bit.
+The least proportion sits close to the limit. In a run outside CI with the model's ss_cold
+parameters (measured by a signoff sim of commit d8252ff, equal to the CI run's) and 21 stream seeds,
+the bench's own among them, it averaged 0.974 and fell under 0.96 twice, both times to 0.95. An ideal
+source in the same pipeline falls under 0.96 in about 1.3% of trials in the behavioural Monte Carlo
+of the plan's review. The model_nist row therefore stands open (see What is not met).
 
 A kept bit is not a full bit of entropy. The tracker holds the average code on the balance point,
 but each bit is issued at a whole code, half a code or less from the point, and one LSB is about
@@ -447,26 +449,20 @@ What is not met
 Every item below stands in ``signoff/pending``, which CI prints, except the stretch rows, which
 gate nothing.
 
-- The model, agree, closed-loop and flow benches are built and run by ``make long``
-  (``benches/long.toml``), outside CI. Together they would add about 275 CPU min to CI's 130 and
-  take it past its 60 min of wall time on 8 cores. Their rows (loop_td_rise,
-  model_kept, model_nist, model_agree and the three flow rows) are therefore pending, with the
-  figures of the runs named in the table.
-- The flow of the pipelined RTL read 0.52 ns at the slow corner (its hold slack, with 1.02 ns of
-  setup slack), 0.155 ns at the fast corner and no violations in a ``signoff sim`` run of
-  ``benches/long.toml``, which took 9.0 CPU min.
-- tau is 128.8 ps at ss_cold on the extracted latch, over the stretch row's 100 ps. The
+- model_nist reads 0.95 at ss_cold in the CI run of commit 33fe120, under the specification's 0.96
+  (0.98, 0.96 and 0.98 at tt, ss_hot and ff_cold). Every kept bit is a probe bit issued half a code
+  from the tracker's position, so the stream sits near the limit and the figure moves with small
+  changes of the stream (see Kept bits). The planned cure is a fine step of the array with centre
+  bits, which the architecture describes under Entropy.
+- tau is 128.9 ps at ss_cold on the extracted latch, over the stretch row's 100 ps. The
   extracted wiring adds about 15.5 fF to each latch node.
-- After a 50 mV droop at ss_cold the mean t_d settles 2.7 units above its level before the droop,
-  because the latch slows more than the ring, so the stretch row model_droop reads the whole
-  window (1476 sets) there. The tracker itself stays on the point (droop_settle_sets 0).
 - tick_ctrl's power has not been taken from its own activity. The flow's vectorless estimate at its
   default activity is 3.14 mW, against the plan's 100 uW.
-- CPU budgets: the main run takes 10.95 min at ss_cold against 10, the model bench 23 to 26 against
-  12, agree 11 to 17 against 5, the closed-loop run 18 at tt against 14, and the flow about 27
-  against 10.
 - A kept bit carries at most about 0.68 bit of min-entropy, and a one-LSB bias or a slow periodic
   disturbance raises no alarm (see Kept bits).
+
+The stretch row model_droop is met: after a 50 mV droop the mean t_d is back within one unit of the
+drooped circuit's own settled level within 0 to 6 iterations (CI run of commit 33fe120).
 
 Plots
 -----

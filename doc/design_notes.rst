@@ -663,6 +663,16 @@ machine, where one run's CPU moves by up to a third. The probe rows ran the run'
      - 113 s
      - identical
 
+NIST proportion under its limit at ss_cold
+------------------------------------------
+After the latch_tau deck moved to trapezoidal fit steps, the model's ss_cold parameters changed only
+in the fourth digit (t0 2.5945 to 2.5946 ns, the TDC origin by 0.02 unit), yet the least NIST
+proportion fell from 0.99 to 0.95 and the kept fraction from 0.664 to 0.647. The deck change is not
+the cause. Every kept bit is a probe bit half a code from the tracker's position, so the proportion
+over 100 sequences is a draw that lands near the limit, and any change of the stream redraws it. With the same parameters and 21 stream seeds
+(a run outside CI) it averaged 0.974 and read 0.95 twice. No seed was chosen to pass. model_nist
+stays open until kept bits are issued at the tracker's position on a finer step.
+
 ngspice and d_cosim traps
 -------------------------
 - ``>`` in a ``.control`` expression is a redirection. Comparisons use ``gt`` and ``lt``.

@@ -349,3 +349,60 @@ case it did not meet:
   12 000 bits.
 - A climb set drops the bit issued before the set ended, so it costs set_len + 1 bits.
 - The pass-fraction alarm counts every bit in its 256-bit blocks, calibration bits included.
+
+Run-time review
+---------------
+
+The benches of the model, agree, closed-loop and flow rows were first built outside CI, because
+together they would have taken CI past its CPU budget. They were then measured where their CPU
+goes, cut, and put back in ``signoff/tick.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Seven locked rows were not measured in CI
+     - loop_td_rise, model_kept, model_nist, model_agree and the three flow rows stood in a file
+       outside ``signoff/``, so a landing could miss them unseen.
+     - serious
+     - Every bench in ``signoff/tick.toml``, with its CPU cut (rows 35 to 38).
+     - CI run of commit 33fe120
+   * - 35
+     - A closed-loop bit cycle looked 1.8 times as costly as a main-run one
+     - Side by side at tt, 721 time points and 2,724 Newton iterations a bit cycle against 715 and
+       2,697, and Icarus with d_cosim under 0.1% of either run. The 13 s a bit cycle was machine load.
+       About 40% of the points fall in the 3 ns after start, where ngspice's forced trtol of 1 holds.
+     - minor
+     - Both runs pause at 38 and 58 ns of each bit cycle and run that window at xtrtol 2, the rest
+       at 20. main went from 69,714 to 42,880 time points, with 8 of 96 t_d one unit lower at tt.
+     - ``main`` and ``cosim`` print time_points and rejected_points
+   * - 36
+     - The model and agree benches swept the TDC over more than they read
+     - At tt the sweep at reltol 1e-4 took 177 of the model's 617 s and 174 of agree's 326 s, and
+       the drooped supply repeated it.
+     - minor
+     - agree reads the TDC at its ten points' own start-to-stop times; the model scales its edges by
+       the drooped ring's lap. A drooped staircase fitted to the nominal shape missed by 0.05 LSB at
+       ss_cold, so that run stays whole (design notes).
+     - ``model_agree`` and ``model_kept`` at every corner
+   * - 37
+     - The circuit faults reran the 256-code staircase at every corner
+     - swap_inject_bits and cs_double each cost about 10 CPU min.
+     - minor
+     - Both aim at the carry bench's nominal rows (ten codes), inject_carry_dnl and inject_ends_lsb.
+     - the faults check
+   * - 38
+     - The flow's IO pins met the power grid at the die's edge, and the slow corner missed
+     - 22 routing violations and 44 KLayout DRC errors, every one met3 between a pin and VSS; setup
+       -0.355 ns at ss_n40C_1v60, because the repair after the tree stopped at +0.64 ns on placement
+       parasitics.
+     - serious
+     - A 2 um core margin, and a 1.3 ns setup margin on every endpoint after the tree.
+     - ``flow_violations``, ``flow_slack_slow``
