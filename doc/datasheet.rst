@@ -456,6 +456,10 @@ gate nothing.
   bits, which the architecture describes under Entropy.
 - tau is 128.9 ps at ss_cold on the extracted latch, over the stretch row's 100 ps. The
   extracted wiring adds about 15.5 fF to each latch node.
+- model_agree reads the TDC block at the model's own start-to-stop times. It holds the model's
+  latch law (tau, dead time and offset) to the transistors, but not the bin edges and decode origin
+  that the model bench sweeps and quantises with. An earlier agree with its own sweep gave the same
+  error of one unit at tt and ss_cold, at about 2.9 CPU min more a corner.
 - tick_ctrl's power has not been taken from its own activity. The flow's vectorless estimate at its
   default activity is 3.14 mW, against the plan's 100 uW.
 - A kept bit carries at most about 0.68 bit of min-entropy, and a one-LSB bias or a slow periodic
