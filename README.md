@@ -123,56 +123,52 @@ Each corner keeps its own folder. The table has one line a bit cycle:
 
 ## Run time
 
-Times are CPU (user) times of one `signoff sim` a bench and corner, measured by `make times` at
-commit 7eb894a (seven runs at a time; each run's time is its own process tree's). A run of the
-whole-circuit configuration first extracts the drawn blocks, which the times include. The inject
-runs of `signoff/tick.toml` also hold the ff_cold row at 105 C and 1.62 V, so each is two runs.
+The CI run of commit 33fe120 (`.ci/run` on a clean clone with an empty HOME, on this 8-core machine)
+took 29 min 56 s of wall time and 176.2 CPU min of user time (2.0 min of system time), under the
+180 CPU min that a 2-core machine allows within CI's 120-min cut-off. It exited 0, with 381 tests
+passed, `signoff/tick.toml` SIGNOFF OPEN (26 of 27 spec items passed, model_nist open, three of three faults
+caught) and `signoff/tick_inject.toml` and `signoff/tick_latch.toml` SIGNOFF PASS.
+
+Each bench's CPU (user) time below is from `make times` at the same commit, one `signoff sim` a bench
+and corner, seven at a time (each run's time is its own process tree's). The whole-circuit runs
+first extract the drawn blocks, which the times include. The model bench's run at ss_cold exits 1
+because its model_nist row is missed, and its time is complete.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
 |---|---|---|---|---|---|
-| latch_tau (tick.toml) | 1.26 min | 1.25 min | 1.21 min | 1.21 min | 1.5 min |
-| latch_tau (tick_latch.toml, extracted) | 1.17 min | 1.23 min | 1.20 min | 1.24 min | 1.5 min |
-| tdc_bin | 3.15 min | 3.06 min | 2.72 min | 3.70 min | about 4 min |
-| tdc_hold, 105 C at 1.62 V and 1.98 V | | | | 0.16 min | |
-| inject (tick.toml, two runs) | 4.82 min | 4.72 min | 4.65 min | 4.71 min | 5 min a run |
-| inject at ff_cold, 105 C, 1.62 V alone | | | | 2.29 min | 5 min |
-| inject (tick_inject.toml, extracted) | 1.89 min | 1.92 min | 1.77 min | 1.86 min | 5 min |
-| meta | 0.48 min | 0.38 min | 0.37 min | 0.43 min | 0.2 to 0.7 min |
-| meta, 30 mismatch samples | 10.74 min | | | | 6 to 21 min |
-| inject_carry, 30 mismatch samples | 3.00 min | | | | |
-| main, 96 bit cycles | 9.74 min | 10.95 min | 8.94 min | 9.21 min | 10 min at the slowest corner |
+| latch_tau (tick.toml) | 0.77 min | 0.73 min | 0.68 min | 0.78 min | 1.5 min |
+| latch_tau (tick_latch.toml, extracted) | 0.93 min | 0.83 min | 0.78 min | 0.76 min | 1.5 min |
+| tdc_bin | 2.87 min | 2.87 min | 2.81 min | 3.42 min | 4 min |
+| tdc_hold, 105 C at 1.62 V and 1.98 V | | | | 0.19 min | |
+| inject (tick.toml) | 2.92 min | 2.94 min | 2.83 min | 3.69 min | 5 min |
+| inject at ff_cold, 105 C, 1.62 V | | | | 1.85 min | 5 min |
+| inject (tick_inject.toml, extracted) | 1.61 min | 1.65 min | 1.57 min | 1.69 min | 5 min |
+| inject_carry (ten codes) | 0.11 min | 0.10 min | 0.11 min | 0.11 min | |
+| inject_carry, 30 mismatch samples | 2.67 min | | | | |
+| meta | 0.31 min | 0.38 min | 0.37 min | 0.43 min | 0.2 to 0.7 min |
+| meta, 30 mismatch samples | 12.11 min | | | | 11 min |
+| main, 96 bit cycles | 6.75 min | 7.72 min | 7.41 min | 7.47 min | 10 min at the slowest corner |
+| cosim, closed loop, 82 bit cycles | 5.83 min | 6.26 min | 6.11 min | 7.72 min | 14 min at the slowest corner |
+| model | 6.19 min | 7.02 min | 6.21 min | 6.31 min | 12 min |
+| agree | 2.93 min | 3.18 min | 2.98 min | 3.21 min | 5 min |
+| loop_bench (no corners) | 0.47 min | | | | 15 min with the flow |
+| flow (no corners) | 8.79 min | | | | 15 min with loop_bench |
 
-The benches added with the loop and the model were timed by their own `signoff sim` runs on a
-machine shared with three to eight other runs, so their times are high by up to about a half
-(an earlier latch_tau took 1.3 to 1.6 min alone and 2.2 to 2.7 min there). They now run in CI
-with the rest of `signoff/tick.toml`.
+The benches sum to 158 CPU min. The rest of CI is the tests (1.8 min), the extraction of the drawn
+blocks and the planted faults. The meta mismatch run is 1.1 min over the plan's figure, which the
+whole budget absorbs.
 
-| Bench | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
-|---|---|---|---|---|---|
-| loop_bench (no corners) | 0.8 min | | | | 10 min with the flow |
-| model (two supplies) | 23.2 min | 26.3 min | 27.3 min | 25.1 min | 12 min |
-| agree | 13.7 min | 17.4 min | 14.3 min | 13.1 min | 5 min |
-| cosim, up to 128 bit cycles | 18.3 min | 23 min wall | 21 min wall | 23 min wall | 14 min |
-| flow (no corners) | 9.0 min | | | | 10 min with loop_bench |
+The cuts that brought CI from about 250 CPU min to 176, each with its measurement in
+`doc/design_notes.rst` and `doc/design_review.rst`:
 
-The main run is over its budget at ss_cold and stays on the pending list. The attempts, each at tt
-on one thread:
-
-| Attempt | Change | Result |
-|---|---|---|
-| 0 | 20 ps print step (which ngspice also takes as the step ceiling), reltol 1e-4 | 4 bits in 12 min |
-| 1 | 1 ns print step, so idle stretches take 1 ns steps | first 230 ns in 98 s instead of 296 s |
-| 2 | default reltol (1e-3) | 230 ns in 67 s; 36 s a bit over 14 bits of a 96-bit run |
-| 3 | KLU, trapezoidal steps, noise steps on clock edges, faster detector (less ring time a bit) | 96 bits in 8.0 CPU min with the kit flops and the schematic latch and arrays |
-| 4 | the TDC's flops of our own (435 devices in place of 700, before the counters' keepers) | 12 bits in 1.85 CPU min against 2.17 with the kit flops, both with the extracted latch and arrays and run side by side |
-
-The extracted latch and arrays cost more than the TDC's own flops saved, and the counters' keepers
-(558 TDC devices) took some of the saving back. Device bypass, a larger trtol and a higher itl4
-changed nothing.
-
-The CI run of commit 49df0e9 ran for about 72 min of wall time on 8 cores, over the 60 min it
-must stay under: 15.6 min for the 337 tests (slowed by leftover runs of an earlier CI attempt that
-shared the machine; 7.2 min alone), 41.5 min for the spec check of `signoff/tick.toml` and its three
-planted faults (all caught), most of it the main run, which now takes about 24 CPU min a corner with
-the TDC's output buffers (`signoff/pending`, budget_main_cpu), then the arrays' and the latch's own
-configurations. The earlier CI run of commit 7eb894a took 37 min.
+- main and cosim pause at fixed points of every bit cycle and run the 20 ns around each start edge
+  at xtrtol 2 and the rest at 20 (ngspice forces trtol to 1 with XSPICE devices). main fell from
+  69,714 to 42,880 time points at tt, with 8 of 96 t_d one unit lower. A closed-loop bit cycle costs
+  the same as a main-run one (721 against 715 time points); the 13 s once recorded was machine load.
+- agree reads the TDC at its ten points' own times in place of a sweep, and the model bench measures
+  at the drooped supply only what a droop moves.
+- The flow's pins clear the power grid (2 um core margin), its repair has a reachable target, and
+  only the detailed router runs on two threads: 9 CPU min, from 18.
+- latch_tau, meta and inject_carry set each code with `alter` and need no reload, and the block
+  benches solve with KLU.
+- The two circuit faults rerun the carry bench's ten codes at each corner, not the 256-code staircase.
