@@ -670,8 +670,11 @@ in the fourth digit (t0 2.5945 to 2.5946 ns, the TDC origin by 0.02 unit), yet t
 proportion fell from 0.99 to 0.95 and the kept fraction from 0.664 to 0.647. The deck change is not
 the cause. Every kept bit is a probe bit half a code from the tracker's position, so the proportion
 over 100 sequences is a draw that lands near the limit, and any change of the stream redraws it. With the same parameters and 21 stream seeds
-(a run outside CI) it averaged 0.974 and read 0.95 twice. No seed was chosen to pass. model_nist
-stays open until kept bits are issued at the tracker's position on a finer step.
+(a run outside CI) it averaged 0.974 and read 0.95 twice. No seed was chosen to pass. The margin K
+does not cure it. Over 11 seeds at ss_cold, K = 3.5 kept 0.73 to 0.81 of raw bits and fell under 0.96
+in 3 seeds (0.92 worst), K = 4.5 kept 0.36 to 0.41 and fell under in 1 (0.94), and K = 5 kept 0.25,
+too few for 100 sequences. K stays at 4, and model_nist stays open until kept bits are issued at the
+tracker's position on a finer step.
 
 ngspice and d_cosim traps
 -------------------------
