@@ -422,7 +422,8 @@ The least proportion sits close to the limit. In a run outside CI with the model
 parameters (measured by a signoff sim of commit d8252ff, equal to the CI run's) and 21 stream seeds,
 the bench's own among them, it averaged 0.974 and fell under 0.96 twice, both times to 0.95. An ideal
 source in the same pipeline falls under 0.96 in about 1.3% of trials in the behavioural Monte Carlo
-of the plan's review. The model_nist row therefore stands open (see What is not met).
+of the plan's review. A margin of 3.5 or 4.5 in place of 4 did not lift it (design notes), so the
+model_nist row stands open (see What is not met).
 
 A kept bit is not a full bit of entropy. The tracker holds the average code on the balance point,
 but each bit is issued at a whole code, half a code or less from the point, and one LSB is about
