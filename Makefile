@@ -29,11 +29,12 @@ test: setup rtl rtl-bench rtl-synth
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-# 96 bit cycles of the whole circuit at one corner; each corner keeps its table in build/main/CORNER/.
+# 96 bit cycles of the whole circuit at one corner, with the drawn latch and arrays built first; each
+# corner keeps its table in build/main/CORNER/.
 # The corner, the kit and the tools are checked before anything is built or removed.
 main:
 	python3 -m tick.main_run --check $(CORNER)
-	$(MAKE) setup rtl
+	$(MAKE) setup rtl layout
 	$(PYTHON) -m tick.main_run $(CORNER)
 
 # DRAWN CORE
