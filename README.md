@@ -127,7 +127,10 @@ The CI run of commit 33fe120 (`.ci/run` on a clean clone with an empty HOME, on 
 took 29 min 56 s of wall time and 176.2 CPU min of user time (2.0 min of system time), under the
 180 CPU min that a 2-core machine allows within CI's 120-min cut-off. It exited 0, with 381 tests
 passed, `signoff/tick.toml` SIGNOFF OPEN (26 of 27 spec items passed, model_nist open, three of three faults
-caught) and `signoff/tick_inject.toml` and `signoff/tick_latch.toml` SIGNOFF PASS.
+caught) and `signoff/tick_inject.toml` and `signoff/tick_latch.toml` SIGNOFF PASS. The CI run of
+commit d5e4829, with the same verdicts, took 31 min 6 s and 181.7 CPU min while a `make main` and
+model runs outside CI shared the machine, so the budget has no margin and stands in `signoff/pending`
+(budget_ci_cpu).
 
 Each bench's CPU (user) time below is from `make times` at the same commit, one `signoff sim` a bench
 and corner, seven at a time (each run's time is its own process tree's). The whole-circuit runs
