@@ -483,13 +483,18 @@ def measure(env, folder, vdd):
     first_s, last_s = sweep_window(latch, FAR_CODES * latch.lsb_v, NEAR_V)
     sweep = measure_tdc(env, folder, first_s, last_s, 0.5, RAMP_TAUS * latch.tau_s)
     sigma, _ = size_noise(env, folder)
+    parameters, checks = assemble_parameters(latch, first_code, steps, sigma, sweep)
+    return parameters, checks | {"tdc_edges": len(sweep.edges_s)}
+
+
+def assemble_parameters(latch, first_code, steps, sigma, sweep):
+    """The model's parameters from the block runs, and the checks that every supply prints."""
     parameters = model.Parameters(tau_s=latch.tau_s, t0_s=latch.t0_s, offset_v=latch.offset_v,
                                   first_code=first_code, steps_v=steps, noise_v=sigma, bin_s=sweep.bin_s,
                                   origin_units=sweep.origin_units, range_s=sweep.range_s,
                                   edges_s=sweep.edges_s, edge_code=sweep.edge_code)
     checks = {"fit_rms_ps": latch.rms_s * 1e12,
-              "held_mismatch_mv": held_mismatch(latch, first_code, steps) * 1e3,
-              "tdc_edges": len(sweep.edges_s)}
+              "held_mismatch_mv": held_mismatch(latch, first_code, steps) * 1e3}
     return parameters, checks
 
 
@@ -506,15 +511,10 @@ def measure_droop(env, folder, vdd, nominal):
     lap = measure_lap(env, folder, RAMP_TAUS * latch.tau_s)
     scale = lap.period_s / (RING_BINS * nominal.bin_s)
     sigma, _ = size_noise(env, folder)
-    parameters = model.Parameters(tau_s=latch.tau_s, t0_s=latch.t0_s, offset_v=latch.offset_v,
-                                  first_code=first_code, steps_v=steps, noise_v=sigma,
-                                  bin_s=lap.period_s / RING_BINS, origin_units=nominal.origin_units,
-                                  range_s=lap.range_s, edges_s=nominal.edges_s * scale,
-                                  edge_code=nominal.edge_code)
-    checks = {"fit_rms_ps": latch.rms_s * 1e12,
-              "held_mismatch_mv": held_mismatch(latch, first_code, steps) * 1e3,
-              "lap_scale": scale}
-    return parameters, checks
+    sweep = Sweep(bin_s=lap.period_s / RING_BINS, range_s=lap.range_s, origin_units=nominal.origin_units,
+                  edges_s=nominal.edges_s * scale, edge_code=nominal.edge_code)
+    parameters, checks = assemble_parameters(latch, first_code, steps, sigma, sweep)
+    return parameters, checks | {"lap_scale": scale}
 
 
 def figures(p):
