@@ -3,6 +3,7 @@ injection staircase over all 256 codes with the latch held collapsed
 .include build/extracted/tick_inject.spice
 .include cells/tick_divider.spice
 .include cells/tick_detect.spice
+.include cells/tick_wires.spice
 .param period=40n
 .option klu
 
@@ -67,6 +68,12 @@ Xinject_q vdd 0 vref tap_lo tap_hi q eq inj code7 code6 code5 code4 code3 code2 
 Xinject_qb vdd 0 vref tap_lo tap_hi qb eq inj code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 tick_inject
 Xlatch vdd 0 vref q qb eq bias start tick_latch
 Xdetect vdd 0 q qb stop bit tick_detect
+
+* WIRE LOADS
+* the whole circuit's routes between these blocks
+Xwires 0 q qb vref tap_lo tap_hi eq bias start inj stop bit
++ code7 code6 code5 code4 code3 code2 code1 code0 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0
++ tick_wires_latch
 
 .control
 set num_threads=1

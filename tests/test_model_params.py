@@ -286,10 +286,10 @@ def test_held_mismatch_over_shared_codes():
         model_params.held_mismatch(latch, 200, steps[:10])
 
 
-def test_core_line_reads_the_wire_load():
-    assert model_params.core_line("Cw_stop").split()[1:] == ["stop", "vss", "5f"]
+def test_wire_line_reads_the_wire_load():
+    assert model_params.wire_line("Cw_stop").split()[1:] == ["stop", "vss", "5f"]
     with pytest.raises(RuntimeError):
-        model_params.core_line("Cw_nowhere")
+        model_params.wire_line("Cw_nowhere")
 
 
 def test_latch_body_drives_the_phases_straight():

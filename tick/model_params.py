@@ -192,12 +192,11 @@ class Sweep:
     edge_code: int
 
 
-def core_line(name):
-    """A wire-load line of tick_core, so that a bench loads a net as the whole circuit does."""
-    lines = [line for line in (netlist.ROOT / "cells/tick_core.spice").read_text().splitlines()
-             if line.split()[:1] == [name]]
+def wire_line(name):
+    """A wire-load line of the whole circuit, so that a bench loads a net as tick_core does."""
+    lines = [line for line in netlist.WIRES.read_text().splitlines() if line.split()[:1] == [name]]
     if len(lines) != 1:
-        raise RuntimeError(f"tick_core holds {len(lines)} lines named {name}")
+        raise RuntimeError(f"{netlist.WIRES.name} holds {len(lines)} lines named {name}")
     return lines[0]
 
 
@@ -216,7 +215,7 @@ def tdc_body(ramp_s):
     body = substitute(body, "Xbstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_2\n", "")
     body = substitute(body, "Xbstop stop_in 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2\n",
                       "Vmid mid 0 {vdd/2}\nEq q mid stop_in 0 -0.5\nEqb qb mid stop_in 0 0.5\n"
-                      f"Xdetect vdd 0 q qb stop bit tick_detect\n{core_line('Cw_stop').replace('vss', '0')}\n")
+                      f"Xdetect vdd 0 q qb stop bit tick_detect\n{wire_line('Cw_stop').replace('vss', '0')}\n")
     body = substitute(body, "{t_start+1.25*lap} 100p", f"{{t_start+stop_first}} {ramp_s:.4g}")
     body = substitute(body, "{2.75*lap+settle+0.4n}", "{4*lap+settle+0.4n-stop_first}")
     body = substitute(body, "period/18", f"period/{RING_BINS}")

@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+WIRES = ROOT / "cells/tick_wires.spice"
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set norefvalue
@@ -42,9 +43,9 @@ def kit_subckts(text, defined):
 
 
 def assemble(env, body, core=True):
-    """A whole deck: title, header, cells, tick_core and the bench body."""
+    """A whole deck: title, header, cells, the wire loads, tick_core and the bench body."""
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    parts = [netlist]
+    parts = [netlist, WIRES.read_text()]
     if core:
         parts.append((ROOT / "cells/tick_core.spice").read_text())
     parts.append(body)
