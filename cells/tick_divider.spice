@@ -1,8 +1,10 @@
 .subckt tick_divider vdd vss vref tap_lo tap_hi
 
 * STRING
-* 60 equal units keep the taps ratiometric across res corners and temperature, 4/60 of vdd apart.
-* 1.75 um at 2.2 um wide is about 390 ohm a unit, 78 uA in the string at tt.
+* 58 equal units keep the taps ratiometric across res corners and temperature, 4/58 of vdd apart.
+* 4/58 centres the LSB in its window over the supply, temperature and passive crossings, with the
+* whole circuit's route capacitance on q and qb.
+* 1.75 um at 2.2 um wide is about 390 ohm a unit, 80 uA in the string at tt.
 * vref sits two units from each tap, so each tap sees about 0.8 kohm to the decoupled vref and
 * settles to 1% well inside the 9.5 ns from inj to start at ss, with no capacitor of its own.
 XR1 vdd upper1 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
@@ -31,40 +33,38 @@ XR23 upper22 upper23 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
 XR24 upper23 upper24 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
 XR25 upper24 upper25 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
 XR26 upper25 upper26 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR27 upper26 upper27 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR28 upper27 tap_hi vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR29 tap_hi mid_hi vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR30 mid_hi vref vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR31 vref mid_lo vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR32 mid_lo tap_lo vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR33 tap_lo lower27 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR34 lower27 lower26 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR35 lower26 lower25 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR36 lower25 lower24 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR37 lower24 lower23 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR38 lower23 lower22 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR39 lower22 lower21 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR40 lower21 lower20 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR41 lower20 lower19 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR42 lower19 lower18 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR43 lower18 lower17 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR44 lower17 lower16 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR45 lower16 lower15 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR46 lower15 lower14 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR47 lower14 lower13 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR48 lower13 lower12 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR49 lower12 lower11 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR50 lower11 lower10 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR51 lower10 lower9 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR52 lower9 lower8 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR53 lower8 lower7 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR54 lower7 lower6 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR55 lower6 lower5 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR56 lower5 lower4 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR57 lower4 lower3 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR58 lower3 lower2 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR59 lower2 lower1 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
-XR60 lower1 vss vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR27 upper26 tap_hi vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR28 tap_hi mid_hi vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR29 mid_hi vref vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR30 vref mid_lo vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR31 mid_lo tap_lo vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR32 tap_lo lower26 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR33 lower26 lower25 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR34 lower25 lower24 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR35 lower24 lower23 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR36 lower23 lower22 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR37 lower22 lower21 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR38 lower21 lower20 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR39 lower20 lower19 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR40 lower19 lower18 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR41 lower18 lower17 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR42 lower17 lower16 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR43 lower16 lower15 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR44 lower15 lower14 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR45 lower14 lower13 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR46 lower13 lower12 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR47 lower12 lower11 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR48 lower11 lower10 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR49 lower10 lower9 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR50 lower9 lower8 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR51 lower8 lower7 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR52 lower7 lower6 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR53 lower6 lower5 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR54 lower5 lower4 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR55 lower4 lower3 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR56 lower3 lower2 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR57 lower2 lower1 vss sky130_fd_pr__res_high_po w=2.2 l=1.75
+XR58 lower1 vss vss sky130_fd_pr__res_high_po w=2.2 l=1.75
 
 * VREF DECOUPLING
 * 3.2 pF holds vref through the reset charge of q, qb and both floating nodes

@@ -32,7 +32,7 @@ Design
 The latch pair is low-Vt and sits on virtual rails, so it can be held at vref and released by one
 start stage. Each injection array holds 255 unit MIMs in binary groups and couples its floating
 node to the latch through a 30 fF series MIM. The arrays carry code and ~code, so the differential
-step is twice one array's. A res_high_po string gives vref at vdd/2 and two taps 4/60 of vdd apart,
+step is twice one array's. A res_high_po string gives vref at vdd/2 and two taps 4/58 of vdd apart,
 so the LSB follows the supply. The detector's skewed inverters stop a 9-stage gated ring, whose
 sampled taps and two lap counters half a lap apart give t_d in units of one ring stage. tick_ctrl
 is synthesisable SystemVerilog. It sequences the phases, decodes t_d, runs the loop and the

@@ -31,7 +31,7 @@ the temperature range -40 C to 105 C.
 |---|---|---|
 | tick_latch | cells/tick_latch.spice, drawn by layout/core.py | Low-Vt cross-coupled pair on virtual rails (nfet 3/0.25 um, pfet 7/0.45 um a side), header and footer from one start stage, rail collapse and equaliser to vref |
 | tick_inject | cells/tick_inject.spice, drawn by layout/core.py | 255 unit MIMs in binary groups plus a termination unit in common centroid with a dummy ring, low-Vt bottom-plate switches, 30 fF series MIM to the latch node |
-| tick_divider | cells/tick_divider.spice | 60 res_high_po units, vref at vdd/2 with 3.2 pF, taps 4/60 of vdd apart with no decoupling |
+| tick_divider | cells/tick_divider.spice | 58 res_high_po units, vref at vdd/2 with 3.2 pF, taps 4/58 of vdd apart with no decoupling |
 | tick_detect | cells/tick_detect.spice | Skewed inverters (threshold 0.32 vdd) on q and qb, OR for stop, bit from the qb side |
 | tick_tdc | cells/tick_tdc.spice | 9-stage gated ring, buffered taps, 9 static master-slave sampling flops, two 6-bit toggle counters half a lap apart with stop-gated clocks, done bit; every flop our own, with junction areas |
 | tick_ctrl | rtl/tick_ctrl.sv | Phase sequencer, t_d decode, coarse climb and fine tracker, calibration and threshold rule, grading, alarm, output registers |
