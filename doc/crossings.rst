@@ -5,8 +5,9 @@ The locked corners pair ss with cap high and ff with cap low, and each holds its
 of the range. The block benches ``latch_tau``, ``tdc_bin``, ``inject`` and ``meta`` are therefore
 run once more, outside CI, at the crossings that those corners leave out. The configuration is
 ``benches/crossings.toml``, which sits outside ``signoff/`` so that CI does not run it, and
-``make crossings`` runs it on three cores. The last run, of the design at commit 59ca141 with the
-layout built from it, took 31.3 min of CPU time and 11.3 min on three cores.
+``make crossings`` runs it on three cores. The last run, of the design at commit 17d8546 with the
+layout built from it, took 83.6 min of CPU time (user time of the whole make) and 28.3 min on three
+cores, while a model run shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -49,11 +50,12 @@ because it is of kind models. The limits are the specification's rows. tau is he
 row's 150 ps.
 
 ``tdc_bin`` reads the TDC about 3 ns after stop, while tick_ctrl reads it about 19 ns after stop.
-A separate deck at ff, 105 C showed the counter bits losing their counts in that time at 1.62 V and
-1.98 V, which was mended with keepers after this run (see the design notes). That case is kept as
-the project's row ``tdc_hold`` of ``signoff/tick.toml``, at ff_cold with 105 C and both supplies.
-``tdc_bin`` at ff_hot_low and ss_cold_low, rerun with the keepers, gave the same bins, ranges and
-monotonic errors as below.
+That later read is held by the project's row ``tdc_hold`` of ``signoff/tick.toml``, at ff_cold with
+105 C and both supplies, because the counter bits once lost their counts there (see the design
+notes).
+
+The injection benches load the latch nodes, taps and phases with tick_core's own wire loads
+(``cells/tick_wires.spice``). The LSB is lowest at ``ff_hot_low`` and highest at ``ff_cold_high``.
 
 signoff's verdict for each row, over the five crossings:
 
@@ -69,7 +71,7 @@ signoff's verdict for each row, over the five crossings:
      - State
    * - Regeneration time constant tau, extracted latch
      - at most 150
-     - 115.53
+     - 115.41
      - ps
      - ss_cold_low
      - met
@@ -93,19 +95,19 @@ signoff's verdict for each row, over the five crossings:
      - met
    * - Injection LSB, differential at q and qb
      - at least 0.3, at most 0.5
-     - 0.30796
+     - 0.30769
      - mV
      - ff_hot_low
      - met
    * - Injection DNL magnitude, under 1 LSB
      - at most 0.99
-     - 0.11763
+     - 0.11534
      - LSB
      - ff_hot_low
      - met
    * - Metastable point to the nearer end of the injection span
      - at least 10
-     - 37.396
+     - 38.655
      - mV
      - ff_hot_low
      - met
@@ -124,27 +126,27 @@ Every figure, with the folder of its run under ``build/crossings``:
    * - latch_tau
      - tau
      - ss_cold_low
-     - 115.5 ps
+     - 115.4 ps
      - ``build/crossings/spec/latch_tau/ss_cold_low``
    * - latch_tau
      - tau
      - ff_hot_low
-     - 87.99 ps
+     - 88.2 ps
      - ``build/crossings/spec/latch_tau/ff_hot_low``
    * - latch_tau
      - tau
      - ff_hot_high
-     - 97.86 ps
+     - 97.69 ps
      - ``build/crossings/spec/latch_tau/ff_hot_high``
    * - latch_tau
      - tau
      - ff_cold_high
-     - 57.2 ps
+     - 57.15 ps
      - ``build/crossings/spec/latch_tau/ff_cold_high``
    * - latch_tau
      - tau
      - ss_hot_low
-     - 113.6 ps
+     - 113.4 ps
      - ``build/crossings/spec/latch_tau/ss_hot_low``
    * - tdc_bin
      - tdc_bin
@@ -224,75 +226,75 @@ Every figure, with the folder of its run under ``build/crossings``:
    * - inject
      - inject_lsb
      - ss_cold_low
-     - 0.3245 mV
+     - 0.3234 mV
      - ``build/crossings/spec/inject/ss_cold_low``
    * - inject
      - inject_lsb
      - ff_hot_low
-     - 0.308 mV
+     - 0.3077 mV
      - ``build/crossings/spec/inject/ff_hot_low``
    * - inject
      - inject_lsb
      - ff_hot_high
-     - 0.3774 mV
+     - 0.3787 mV
      - ``build/crossings/spec/inject/ff_hot_high``
    * - inject
      - inject_lsb
      - ff_cold_high
-     - 0.4911 mV
+     - 0.4916 mV
      - ``build/crossings/spec/inject/ff_cold_high``
    * - inject
      - inject_lsb
      - ss_hot_low
-     - 0.3196 mV
+     - 0.3187 mV
      - ``build/crossings/spec/inject/ss_hot_low``
    * - inject
      - inject_dnl
      - ss_cold_low
-     - 0.02818 LSB
+     - 0.02891 LSB
      - ``build/crossings/spec/inject/ss_cold_low``
    * - inject
      - inject_dnl
      - ff_hot_low
-     - 0.1176 LSB
+     - 0.1153 LSB
      - ``build/crossings/spec/inject/ff_hot_low``
    * - inject
      - inject_dnl
      - ff_hot_high
-     - 0.08999 LSB
+     - 0.08813 LSB
      - ``build/crossings/spec/inject/ff_hot_high``
    * - inject
      - inject_dnl
      - ff_cold_high
-     - 0.01551 LSB
+     - 0.01685 LSB
      - ``build/crossings/spec/inject/ff_cold_high``
    * - inject
      - inject_dnl
      - ss_hot_low
-     - 0.02055 LSB
+     - 0.02057 LSB
      - ``build/crossings/spec/inject/ss_hot_low``
    * - meta
      - meta_margin
      - ss_cold_low
-     - 39.43 mV
+     - 40.79 mV
      - ``build/crossings/spec/meta/ss_cold_low``
    * - meta
      - meta_margin
      - ff_hot_low
-     - 37.4 mV
+     - 38.66 mV
      - ``build/crossings/spec/meta/ff_hot_low``
    * - meta
      - meta_margin
      - ff_hot_high
-     - 46.57 mV
+     - 48.13 mV
      - ``build/crossings/spec/meta/ff_hot_high``
    * - meta
      - meta_margin
      - ff_cold_high
-     - 60.65 mV
+     - 62.74 mV
      - ``build/crossings/spec/meta/ff_cold_high``
    * - meta
      - meta_margin
      - ss_hot_low
-     - 38.83 mV
+     - 40.17 mV
      - ``build/crossings/spec/meta/ss_hot_low``

@@ -673,8 +673,70 @@ over 100 sequences is a draw that lands near the limit, and any change of the st
 (a run outside CI) it averaged 0.974 and read 0.95 twice. No seed was chosen to pass. The margin K
 does not cure it. Over 11 seeds at ss_cold, K = 3.5 kept 0.73 to 0.81 of raw bits and fell under 0.96
 in 3 seeds (0.92 worst), K = 4.5 kept 0.36 to 0.41 and fell under in 1 (0.94), and K = 5 kept 0.25,
-too few for 100 sequences. K stays at 4, and model_nist stays open until kept bits are issued at the
-tracker's position on a finer step.
+too few for 100 sequences. K stays at 4. With the 58-unit divider (next note) the bench's own seed
+reads 0.97 at ss_cold, so the row is met, but the spread over seeds was not rerun with those
+parameters and the proportion still sits near its limit until kept bits are issued at the tracker's
+position on a finer step.
+
+LSB under 0.3 mV at ff, 105 C, 1.62 V with the whole circuit's wire loads
+-------------------------------------------------------------------------
+The inject and inject_carry benches instantiated the divider, arrays, latch and detector without
+tick_core's wire loads, and read the LSB at ff, 105 C, 1.62 V with res and cap low at 0.308 mV.
+tick_core puts 2.4 fF of route on each latch node behind the 30 fF series MIM, which lowers the
+coupling ratio by about 3.4%. At 1.62 V the tap step is at its smallest, and at ff and 105 C the
+collapsed latch drains about 1.5% of the step before start, so the 3% of margin was used up. With
+the loads the same bench read 0.29765 mV.
+
+The wire loads now sit in ``cells/tick_wires.spice``, which tick_core and both injection benches
+instantiate, so the two cannot drift apart. The divider has 58 units in place of 60, which puts the
+taps 4/58 of vdd apart and raises the LSB by 60/58 at every corner. Over the 48 combinations of ss,
+tt and ff, 1.62 and 1.98 V, -40 and 105 C and res and cap low and high, the carry bench with the
+loads spans 0.298 to 0.475 mV, and a factor of 1.030 would centre that spread in the window. 60/58
+is the nearest ratio of whole units with vref at mid-rail and two units from each tap. A larger C_s
+would also have raised the ratio, but it loads q and the drawn array would change. This was the first
+attempt and it met the row.
+
+All figures are from the extracted latch and arrays with the divider and detector as schematics.
+Before is the 60-unit divider in the same benches with the loads (commit 9ee4409), after is commit
+17d8546. The sweep over 48 combinations is one ``signoff sim`` of the carry bench in a configuration
+built for it under ``build/``, which is not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 30
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - LSB at ff, 105 C, 1.62 V, res and cap low
+     - 0.29765 mV
+     - 0.30769 mV
+     - ``signoff sim signoff/tick.toml inject`` (``inject_lsb_ff_hot``)
+   * - LSB at tt, ss_cold, ss_hot, ff_cold
+     - 0.389, 0.384, 0.379, 0.388 mV
+     - 0.402, 0.397, 0.392, 0.402 mV
+     - the same run (``inject_lsb``)
+   * - DNL, worst of the four corners
+     - 0.053 LSB
+     - 0.053 LSB
+     - the same run (``inject_dnl``)
+   * - LSB over the 48 combinations
+     - 0.29776 to 0.47523 mV
+     - 0.30781 to 0.49161 mV
+     - carry bench, ``lsb_mv``
+   * - LSB over the five crossings of ``benches/crossings.toml``
+     -
+     - 0.3077 to 0.4916 mV
+     - ``make crossings``
+   * - least NIST proportion at tt, ss_cold, ss_hot, ff_cold
+     - 0.98, 0.95, 0.96, 0.98 (CI run of commit 33fe120, 60 units, no loads)
+     - 1, 0.97, 0.98, 0.98
+     - ``signoff sim signoff/tick.toml model``
+   * - kept fraction, least of the four corners
+     - 0.496 (ff_cold, the same CI run)
+     - 0.529 (ff_cold)
+     - the same run
 
 ngspice and d_cosim traps
 -------------------------

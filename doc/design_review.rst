@@ -406,3 +406,9 @@ goes, cut, and put back in ``signoff/tick.toml``.
      - serious
      - A 2 um core margin, and a 1.3 ns setup margin on every endpoint after the tree.
      - ``flow_violations``, ``flow_slack_slow``
+   * - 39
+     - The injection benches lacked tick_core's wire loads
+     - With 2.4 fF of route on each latch node the LSB at ff, 105 C, 1.62 V, cap low read 0.298 mV.
+     - minor
+     - Loads shared from one file, taps 4/58 of vdd apart.
+     - ``inject_lsb_ff_hot``, ``inject_lsb``
