@@ -13,6 +13,8 @@ CONFIGS = {
     "tick_inject": "extracted array",
 }
 MODEL_BENCHES = {"model": "model", "loop_bench": "RTL in Icarus against the model", "flow": "OpenROAD flow"}
+# main measures the supply with tick_ctrl in d_cosim, which draws nothing
+NOTES = {("tick", "power"): "analog blocks only, not met with tick_ctrl counted"}
 
 
 def rows_of(config):
@@ -97,6 +99,9 @@ def table(runs, extras=()):
             for corner in CORNERS:
                 at_corner = [value for where, value in found if where.split()[0] == corner]
                 cells.append(f"{worst(spec, at_corner):.4g}" if at_corner else "")
+            note = NOTES.get((config, spec["name"]))
+            if note:
+                cells = [f"{cell} ({note})" if cell else cell for cell in cells]
             origin = source(config, spec) + (f", {'; '.join(named)}" if named else "")
             lines += [f"   * - {spec.get('about', spec['name'])}", f"     - {limit_text(spec)}",
                       f"     - {spec.get('unit', '')}"]

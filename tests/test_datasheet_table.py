@@ -66,3 +66,9 @@ def test_rows_left_out_come_from_an_extra_run_that_is_named():
     assert lines[row + 3:row + 5] == ["     - 1", "     - 1"]
     assert lines[row + 7] == "     - whole circuit, latch and arrays extracted, signoff sim of the agree bench"
     assert "tick:model_agree" not in missing and "tick:tau" in missing
+
+
+def test_supply_power_says_it_leaves_out_the_logic():
+    lines, _ = datasheet_table.table({"tick": {"power": [("tt", 205.3)]}})
+    row = lines.index("   * - Supply power at 12.5 Mb/s raw")
+    assert lines[row + 3:row + 5] == ["     - 205.3 (analog blocks only, not met with tick_ctrl counted)", "     - "]
