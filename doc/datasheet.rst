@@ -322,7 +322,7 @@ seeded noise source sized from the latch's .noise and are estimates.
 
 .. include:: datasheet_rows.rst
 
-tau and the TDC bin in the whole circuit (CI run of commit 33fe120), and their ratio, which sets the t_d rise:
+tau and the TDC bin in the whole circuit (CI run of commit b0669e5), and their ratio, which sets the t_d rise:
 
 .. list-table::
    :header-rows: 1
@@ -333,9 +333,9 @@ tau and the TDC bin in the whole circuit (CI run of commit 33fe120), and their r
      - ss_hot
      - ff_cold
    * - tau, ps (latch_tau)
-     - 80.7
-     - 128.9
-     - 126.5
+     - 80.5
+     - 128.8
+     - 126.3
      - 51.4
    * - TDC bin, ps (tdc_bin)
      - 30.2
@@ -343,18 +343,17 @@ tau and the TDC bin in the whole circuit (CI run of commit 33fe120), and their r
      - 42.7
      - 22.2
    * - tau/bin
-     - 2.67
+     - 2.66
      - 3.09
      - 2.96
-     - 2.32
+     - 2.31
 
 Power, energy and rate
 ----------------------
 
-The whole circuit draws 201 uW from the supply at tt in the 96-bit main run
-(152, 151, 266 uW at ss_cold, ss_hot and ff_cold), against the specification's 500 uW at tt. tick_ctrl runs
-in d_cosim and draws nothing there. Its own power is not yet taken from the design's activity (see
-What is not met).
+The analog blocks draw 205 uW at tt in the 96-bit main run (155, 154 and 272 uW at ss_cold, ss_hot
+and ff_cold). tick_ctrl runs in d_cosim and draws nothing there. The flow's vectorless estimate for
+tick_ctrl alone is 3.14 mW, so the specification's 500 uW at tt is not met.
 
 .. list-table::
    :header-rows: 1
@@ -364,31 +363,31 @@ What is not met).
      - ss_cold
      - ss_hot
      - ff_cold
-   * - Supply power, uW (whole circuit, main run, CI run of commit 33fe120)
-     - 201
-     - 152
-     - 151
-     - 266
-   * - Energy a raw bit, pJ (power over 12.5 Mb/s)
-     - 16.1
-     - 12.1
-     - 12.1
-     - 21.3
-   * - Kept fraction (model, CI run of commit 33fe120, see Kept bits)
-     - 0.693
-     - 0.647
-     - 0.615
-     - 0.496
+   * - Supply power, uW (analog blocks only, main run, CI run of commit b0669e5)
+     - 205
+     - 155
+     - 154
+     - 272
+   * - Energy a raw bit, pJ (analog blocks only, power over 12.5 Mb/s)
+     - 16.4
+     - 12.4
+     - 12.3
+     - 21.8
+   * - Kept fraction (model, CI run of commit b0669e5, see Kept bits)
+     - 0.695
+     - 0.673
+     - 0.604
+     - 0.529
    * - Graded rate, Mb/s (12.5 Mb/s times the kept fraction)
      - 8.7
-     - 8.1
-     - 7.7
-     - 6.2
-   * - Energy a kept bit, pJ
-     - 23.2
-     - 18.7
-     - 19.6
-     - 43.0
+     - 8.4
+     - 7.6
+     - 6.6
+   * - Energy a kept bit, pJ (analog blocks only)
+     - 23.6
+     - 18.4
+     - 20.4
+     - 41.2
 
 Kept bits
 ---------
@@ -402,28 +401,28 @@ at alpha 0.01. The kept fraction counts every bit cycle, calibration and settlin
 .. list-table::
    :header-rows: 1
 
-   * - Model bench (CI run of commit 33fe120)
+   * - Model bench (CI run of commit b0669e5)
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
    * - Kept fraction (at least 0.25)
-     - 0.693
-     - 0.647
-     - 0.615
-     - 0.496
+     - 0.695
+     - 0.673
+     - 0.604
+     - 0.529
    * - Least NIST proportion (at least 0.96)
+     - 1
+     - 0.97
      - 0.98
-     - 0.95
-     - 0.96
      - 0.98
 
 The least proportion sits close to the limit. In a run outside CI with the model's ss_cold
-parameters (measured by a signoff sim of commit d8252ff, equal to the CI run's) and 21 stream seeds,
-the bench's own among them, it averaged 0.974 and fell under 0.96 twice, both times to 0.95. An ideal
-source in the same pipeline falls under 0.96 in about 1.3% of trials in the behavioural Monte Carlo
-of the plan's review. A margin of 3.5 or 4.5 in place of 4 did not lift it (design notes), so the
-model_nist row stands open (see What is not met).
+parameters of commit d8252ff, from before the divider's taps moved to 4/58 of vdd, and 21 stream
+seeds, the bench's own among them, it averaged 0.974 and fell under 0.96 twice, both times to 0.95.
+That spread was not measured again with the present parameters. An ideal source in the same
+pipeline falls under 0.96 in about 1.3% of trials in the behavioural Monte Carlo of the plan's
+review. A margin of 3.5 or 4.5 in place of 4 did not lift it (design notes).
 
 A kept bit is not a full bit of entropy. The tracker holds the average code on the balance point,
 but each bit is issued at a whole code, half a code or less from the point, and one LSB is about
@@ -450,24 +449,20 @@ What is not met
 Every item below stands in ``signoff/pending``, which CI prints, except the stretch rows, which
 gate nothing.
 
-- model_nist reads 0.95 at ss_cold in the CI run of commit 33fe120, under the specification's 0.96
-  (0.98, 0.96 and 0.98 at tt, ss_hot and ff_cold). Every kept bit is a probe bit issued half a code
-  from the tracker's position, so the stream sits near the limit and the figure moves with small
-  changes of the stream (see Kept bits). The planned cure is a fine step of the array with centre
-  bits, which the architecture describes under Entropy.
-- tau is 128.9 ps at ss_cold on the extracted latch, over the stretch row's 100 ps. The
+- Supply power at tt is not met once tick_ctrl is counted. The analog blocks draw 205 uW, and the
+  flow's vectorless estimate for tick_ctrl alone is 3.14 mW at its default activity, against the
+  specification's 500 uW.
+- tau is 128.8 ps at ss_cold on the extracted latch, over the stretch row's 100 ps. The
   extracted wiring adds about 15.5 fF to each latch node.
 - model_agree reads the TDC block at the model's own start-to-stop times. It holds the model's
   latch law (tau, dead time and offset) to the transistors, but not the bin edges and decode origin
   that the model bench sweeps and quantises with. An earlier agree with its own sweep gave the same
   error of one unit at tt and ss_cold, at about 2.9 CPU min more a corner.
-- tick_ctrl's power has not been taken from its own activity. The flow's vectorless estimate at its
-  default activity is 3.14 mW, against the plan's 100 uW.
 - A kept bit carries at most about 0.68 bit of min-entropy, and a one-LSB bias or a slow periodic
   disturbance raises no alarm (see Kept bits).
 
 The stretch row model_droop is met: after a 50 mV droop the mean t_d is back within one unit of the
-drooped circuit's own settled level within 0 to 6 iterations (CI run of commit 33fe120).
+drooped circuit's own settled level within 0 to 8 iterations (CI run of commit b0669e5).
 
 Plots
 -----

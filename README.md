@@ -123,19 +123,21 @@ Each corner keeps its own folder. The table has one line a bit cycle:
 
 ## Run time
 
-The CI run of commit 33fe120 (`.ci/run` on a clean clone with an empty HOME, on this 8-core machine)
-took 29 min 56 s of wall time and 176.2 CPU min of user time (2.0 min of system time), under the
-180 CPU min that a 2-core machine allows within CI's 120-min cut-off. It exited 0, with 381 tests
-passed, `signoff/tick.toml` SIGNOFF OPEN (26 of 27 spec items passed, model_nist open, three of three faults
-caught) and `signoff/tick_inject.toml` and `signoff/tick_latch.toml` SIGNOFF PASS. The CI run of
-commit d5e4829, with the same verdicts, took 31 min 6 s and 181.7 CPU min while a `make main` and
-model runs outside CI shared the machine, so the budget has no margin and stands in `signoff/pending`
-(budget_ci_cpu).
+The CI run of commit b0669e5 (`.ci/run` on a clean clone with an empty HOME, on this 8-core machine)
+took 69 min 45 s of wall time and 460.9 CPU min of user time (3.2 min of system time). It exited 0,
+with 382 tests passed and `signoff/tick.toml` (27 of 27 spec items, three of three faults caught),
+`signoff/tick_inject.toml` and `signoff/tick_latch.toml` all SIGNOFF PASS. That is far over the 180
+CPU min that a 2-core machine allows within CI's 120-min cut-off, and the budget stands in
+`signoff/pending` (budget_ci_cpu). The machine was slower that day, not the work larger: latch_tau
+at tt alone (a `signoff sim` of commit b0669e5 on the idle machine) took 1.49 CPU min against the
+0.77 min below, and the main run at tt took 42,877 time points against 42,880 in the CI run of
+commit 33fe120, which took 29 min 56 s and 176.2 CPU min.
 
-Each bench's CPU (user) time below is from `make times` at the same commit, one `signoff sim` a bench
-and corner, seven at a time (each run's time is its own process tree's). The whole-circuit runs
-first extract the drawn blocks, which the times include. The model bench's run at ss_cold exits 1
-because its model_nist row is missed, and its time is complete.
+Each bench's CPU (user) time below is from `make times` at commit 33fe120, which was not rerun
+since, one `signoff sim` a bench and corner, seven at a time (each run's time is its own process
+tree's). The whole-circuit runs first extract the drawn blocks, which the times include. The model
+bench's run at ss_cold exited 1 there because its model_nist row was then missed, and its time is
+complete.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
 |---|---|---|---|---|---|
