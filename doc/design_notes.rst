@@ -219,11 +219,11 @@ The attempts, all ``main`` with 96 bit cycles at tt, against trtol 1 throughout:
    * - 20 outside, 1 inside
      - 49,266
      - 197,212
-     - identical, power 200.96 against 199.92 uW
+     - identical, power of the analog blocks 200.96 against 199.92 uW
    * - 20 outside, 2 inside
      - 43,089
      - 180,288
-     - 8 one unit lower, power 200.95 uW
+     - 8 one unit lower, power of the analog blocks 200.95 uW
    * - 20 outside, 2 inside, run ending after the last record (kept)
      - 42,880
      - 179,469
